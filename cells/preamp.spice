@@ -1,0 +1,41 @@
+* preamp: shunt-feedback input amplifier with active bias
+* Input match and gain: with an ideal shunt-feedback stage the pin sees
+* Rin = (Rf + RL)/(1 + gm*RL) and the gain from the pin is Rf/Rin - 1 whatever gm and RL.
+* Rf = R_u/2 (200 ohm) gives a gain near 2 at Rin near 70 ohm.
+* M1's current is the pFET load's current less I3, so a small error of the load is a large error of
+* M1. The load is therefore L = 0.4: at ss, 1.62 V, 0 C its copy holds 0.86 of the diode's current at
+* 0.45 V of Vsd, where L = 0.15 held 0.65 and starved M1 (the cause of the poor match there).
+* W = 4 keeps the drain capacitance low, which sets the 1.5 GHz match.
+* The long load also raises RL, so Rin = 75 ohm asks only about 16 mS, and M1 runs near a gm/Id of 11.
+* Bias: M1, I3 and the whole pFET load run from the untrimmed vbu. With I3 on the trimmed line, out
+* moved with the code and M1's output resistance turned that into 1.5 mV of V(in) a code step, which
+* the board capacitor then held as offset through the data run. I3*Rf still tracks the poly spread,
+* because the reference current is a voltage over res_high_po.
+* Output level: out = Vgs1 + I3*Rf. Vgs1 is about 0.85 V at ss, 1.62 V, 0 C, so I3*Rf = 0.32 V puts out
+* near 1.17 V there: the splitter's tail keeps 0.25 V and the load 0.30 V at the 1-dB input.
+.subckt preamp in out ref vbu vdd vss
+* input device M1, 1.4 to 1.7 mA near gm/Id 11 (15 to 19 mS); narrow for Vgs1 and linear range
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* feedback Rf = R_u/2, one pair of units
+xrf1 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrf2 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+* gate sink I3 = 1.6 mA: 76 vbu units of 20.8 uA, I3*Rf = 0.32 V
+xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pFET load: 1.8 mA for M1 and 1.6 mA for I3, 164 units of 20.8 uA; L = 0.4 for output resistance
+xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pFET gate line: two units from vbu
+xmb pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference copy at quarter size: same Vgs1 and I3*Rf, input AC-grounded
+xr1 ref rg vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 ad=5.08 as=5.08 pd=35.58 ps=35.58
+xrr1 ref rfm vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrr2 rfm rg vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xr3 rg vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrp ref pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference gate to ground, 3.6 pF
+xcg1 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcg2 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* reference output decoupling, 3.6 pF: holds ref still against the splitter's tail
+xcr1 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcr2 ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends preamp

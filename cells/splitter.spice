@@ -1,0 +1,28 @@
+* splitter: degenerated single-ended to differential pair
+* inp takes the preamplifier output, inn its reference copy. Tail times load is 0.40 V, so the
+* outputs sit at vdd - 0.20 V. Each side has its own 1.5 mA tail and R_u/6 joins the two sources:
+* no DC crosses it, and the gain falls to about 2*RL/(R + 2/gm), 3 to 4 dB, about 3 dB below
+* the plain pair, for a 1-dB input about twice as large. The wide pair (gm/Id near 15) keeps
+* Vgs near 0.81 V at ss, 1.62 V, 0 C, so the tails hold 0.25 V at the 1-dB input.
+.subckt splitter inp inn outp outn vbn vdd vss
+* input pair, 1.5 mA a side; wide for low Vgs
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
+* split tails 1.5 mA each: 72 vbn units a side
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* source degeneration R_u/6 (67 ohm) between the tails
+xrd1 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrd2 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrd3 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrd4 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrd5 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrd6 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+* loads R_u/3 a side (133 ohm)
+xrn1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrn2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrn3 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrp1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrp2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+xrp3 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+.ends splitter

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that is now in the
+design. Figures come from schematic runs at the corner named.
+
+Preamplifier
+------------
+
+Input match at 5 mA
+   With Rf near 225 ohm, Rin = (Rf + RL)/(1 + gm RL) reaches 75 ohm at about 20 mS, so M1 at the
+   planned 5 mA pulled Rin to about 30 ohm. Fix: M1 runs at 1.4 to 1.7 mA.
+
+Starved M1 at ss_cold
+   |S11| reached -9.8 dB at ss_cold. The pFET load at L = 0.15 held only 0.65 of its diode's
+   current at low Vsd, so M1's share fell to 0.64 mA and Rin rose. Fix: pFET load at L = 0.4
+   and a narrower M1 (-15.7 dB at ss_cold afterwards).
+
+Input level moved with the trim code
+   With I3 and its pFET share on the trimmed line, the output level moved by I3·Rf with the code
+   and M1's output resistance turned that into 1.5 mV of V(in) a code step (21 mV from code 0 to
+   16 at tt). The board capacitor holds V(in) for microseconds, so the difference appeared as
+   40 mV of output offset in the first eye run. Fix: I3 and the whole pFET load run from the
+   untrimmed vbu; V(in) now moves by less than 0.01 mV from code 0 to 31.
+
+Vgs1 above the plan
+   Vgs1 is about 0.75 to 0.85 V in this kit, not 0.65 V, so I3·Rf = 0.45 V would crowd the pFET
+   load. Fix: I3·Rf = 0.32 V.
+
+Splitter and equalizer
+----------------------
+
+Compression below 100 mVpp
+   The first chain was 2 dB compressed at 103 mVpp (1-dB point near 65 mVpp). The splitter pair
+   and the equalizer's flat pair ran too far into weak inversion. Fix: a narrower flat pair, and
+   a splitter with split tails joined by R_u/6 of source degeneration.
+
+Splitter tail under 0.25 V at ss_cold
+   The plain pair held its tail at 0.24 V at DC and 0.21 V at the 1-dB input. Fix: a wider pair
+   (gm/Id near 15) and the higher preamplifier output level.
+
+Degeneration too strong
+   R_u/4 in the splitter left 12.2 dB of chain gain at ss_hot against the 12 dB row. Fix: R_u/6
+   (14.1 dB at ss_hot).
+
+VGA
+---
+
+Gain codes bunched at the top
+   A bank of 20, 40 and 80 um at L = 0.15 took the gain from 2.9 dB at code 0 to 13.6 dB at
+   code 1, with 3 dB over the other six codes. Fix: a wider pair and a bank of 8, 16 and 32 um.
+
+Calibration logic
+-----------------
+
+Double clock edges in co-simulation
+   With an unknown band between the input bridge's thresholds, a clock edge crossing the band
+   inside one short time step reached Icarus as 0 to X to 1, two posedges, and the search ended
+   after 70 ns instead of 150 ns in the eye run. Fix: both thresholds of the input bridge at
+   vdd/2.
+
+Code 0 at the operating point
+   The asynchronous reset acts on the falling edge of rst_n in simulation, so a bench that starts
+   with rst_n low leaves the search registers unknown until the first clock edge, and the DAC
+   sits at code 0 at the operating point. Fix: benches lower rst_n 2 ns after the start; the
+   preamplifier no longer depends on the code (above).
