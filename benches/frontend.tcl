@@ -151,20 +151,12 @@ proc core_deck {title code eq gain source analysis} {
 set code [trim]
 puts "held_code = $code"
 
+source [file join $root scripts measure.tcl]
+
 switch $bench {
     s11 {
         # reflection at the port, board capacitor included
-        set analysis [join [list \
-            "ac dec 40 10meg 1.5g" \
-            "let gamma = 2*v(line) - 1" \
-            "let s11 = db(gamma)" \
-            "meas ac s11_max_db max s11 from=10meg to=1.5g" \
-            "meas ac s11_1g_max_db max s11 from=10meg to=1g" \
-            "meas ac s11_1500_db find s11 at=1.5g" \
-            "echo \"s11_max_db = \$&s11_max_db\"" \
-            "echo \"s11_1g_max_db = \$&s11_1g_max_db\"" \
-            "echo \"s11_1500_db = \$&s11_1500_db\""] \n]
-        set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" $analysis]
+        set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" [measure::match]]
         set output [simulate s11 $text]
         foreach name {s11_max_db s11_1g_max_db s11_1500_db} {
             puts "$name = [figure $output $name]"
@@ -173,12 +165,8 @@ switch $bench {
     gain {
         # every gain code, no equalization
         foreach gain {0 1 2 3 4 5 6 7} {
-            set analysis [join [list \
-                "ac dec 10 1meg 100meg" \
-                "let gain = db((v(outp)-v(outn))/v(in))" \
-                "meas ac gain_db find gain at=10meg" \
-                "echo \"gain_db = \$&gain_db\""] \n]
-            set text [core_deck "low-frequency gain" $code 0 $gain "vport port 0 dc 0 ac 1" $analysis]
+            set text [core_deck "low-frequency gain" $code 0 $gain "vport port 0 dc 0 ac 1" \
+                [measure::gain in outp outn]]
             set value [figure [simulate gain$gain $text] gain_db]
             puts "gain_code${gain}_db = $value"
             if {$gain == 7} {
@@ -189,40 +177,20 @@ switch $bench {
     boost {
         # every equalizer code at maximum gain
         foreach eq {0 1 2 3 4 5 6 7} {
-            set analysis [join [list \
-                "ac dec 40 10meg 20g" \
-                "let chain = db((v(outp)-v(outn))/v(in))" \
-                "let split = db((v(xcore.split_p)-v(xcore.split_n))/v(in))" \
-                "meas ac low find chain at=10meg" \
-                "meas ac high find chain at=1.5g" \
-                "let boost = high - low" \
-                "meas ac split_low find split at=10meg" \
-                "let split_corner = split_low - 3" \
-                "meas ac split_pole when split=split_corner fall=1" \
-                "let split_pole_ghz = split_pole/1e9" \
-                "echo \"boost_db = \$&boost\"" \
-                "echo \"split_pole_ghz = \$&split_pole_ghz\""] \n]
-            set text [core_deck "equalizer boost" $code $eq 7 "vport port 0 dc 0 ac 1" $analysis]
+            set text [core_deck "equalizer boost" $code $eq 7 "vport port 0 dc 0 ac 1" \
+                [measure::boost in outp outn xcore.split_p xcore.split_n]]
             set output [simulate boost$eq $text]
             puts "boost_eq${eq}_db = [figure $output boost_db]"
             if {$eq == 7} {
                 puts "boost_db = [figure $output boost_db]"
-                puts "splitter_pole_ghz = [figure $output split_pole_ghz]"
+                puts "splitter_pole_ghz = [figure $output inner_pole_ghz]"
             }
         }
     }
     p1db {
         # fundamental of a 750 MHz tone, last eight cycles of 16 ns
         source [file join $root scripts compression.tcl]
-        set fourier [join [list \
-            "let w = 2*pi*750e6" \
-            "let window = time ge 5.3333e-9" \
-            "let ci = v(in)*cos(w*time)*window" \
-            "let si = v(in)*sin(w*time)*window" \
-            "let co = (v(outp)-v(outn))*cos(w*time)*window" \
-            "let so = (v(outp)-v(outn))*sin(w*time)*window" \
-            "let amplitude_in = 2*sqrt(mean(ci)^2+mean(si)^2)/mean(window)" \
-            "let amplitude_out = 2*sqrt(mean(co)^2+mean(so)^2)/mean(window)"] \n]
+        set fourier [measure::fundamental 750e6 5.3333e-9 in outp outn]
         set analysis [join [list \
             "foreach level 0.02 0.06 0.1 0.14 0.18 0.22 0.26 0.3 0.36 0.44 0.52" \
             "  alterparam amplitude = \$level" \

@@ -23,9 +23,24 @@ xrf2 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pFET load: 1.8 mA for M1 and 1.6 mA for I3, 164 units of 20.8 uA; L = 0.4 for output resistance
 xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pFET gate line: two units from vbu
-xmb pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmd pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pFET gate line: eight units from vbu, each its own instance. M1 takes the load less I3, so a
+* load error grows by 3.4/1.8 in M1; two units gave about 5 % sigma of M1 current.
+xmb0 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb1 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb2 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb3 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb4 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb5 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb6 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb7 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd0 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd5 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd6 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd7 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reference copy at quarter size: same Vgs1 and I3*Rf, input AC-grounded
 xr1 ref rg vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 ad=5.08 as=5.08 pd=35.58 ps=35.58
 xrr1 ref rfm vss sky130_fd_pr__res_high_po w=2.85 l=2.25

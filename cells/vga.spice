@@ -14,12 +14,13 @@ xrln1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrln2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrlp1 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrlp2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-* always-on degeneration, about 400 ohm: minimum gain
-xmdeg sn vdd sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* switched degeneration bank, binary weighted, about 6 mS a step
-xmg0 sn gt0 sp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmg1 sn gt1 sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmg2 sn gt2 sp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* always-on degeneration, about 200 ohm: minimum gain. It is about one bank step, so the first
+* code step is near 6 dB and the eight codes spread over about 10 dB.
+xmdeg sn vdd sp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* switched degeneration bank, binary weighted, about 5 mS a step
+xmg0 sn gt0 sp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmg1 sn gt1 sp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmg2 sn gt2 sp vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * code buffers: two inverters a bit
 xmib0p gb0 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib0n gb0 gain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,121 @@
+# Small-signal measurement tests
+#
+# Each case puts a network with a known answer in place of the front end and runs the same
+# analysis text that benches/frontend.tcl uses.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+
+set failures 0
+set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
+file mkdir $directory
+
+proc check {name condition detail} {
+    global failures
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "measure: $name ... pass ($detail)"
+    } else {
+        puts "measure: $name ... FAIL ($detail)"
+        incr failures
+    }
+}
+
+# Run a deck and return the named figures
+proc run {name network analysis names} {
+    global directory
+    set deck [file join $directory $name.sp]
+    set handle [open $deck w]
+    puts $handle "* measure test $name"
+    puts $handle "vport port 0 dc 0 ac 1"
+    puts $handle "rport port line 75"
+    puts $handle $network
+    puts $handle ".control\nset num_threads=1\n$analysis\n.endc\n.end"
+    close $handle
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "measure test $name: ngspice failed: $output"
+    }
+    if {[regexp -line -nocase {^\s*error.*$} $output line]} {
+        error "measure test $name: $line"
+    }
+    set values {}
+    foreach figure $names {
+        if {![regexp -line "^$figure = (\\S+)\\s*$" $output -> value]} {
+            error "measure test $name: $figure missing"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# match: a 75 ohm load reflects nothing
+lassign [run matched "rload line 0 75" [measure::match] {s11_max_db}] worst
+check "matched load" {$worst < -60} "$worst dB"
+
+# match: 150 ohm gives |S11| of 1/3
+lassign [run resistive "rload line 0 150" [measure::match] {s11_max_db s11_1500_db}] worst edge
+check "150 ohm load at -9.54 dB" {abs($worst + 9.542) < 0.01} "$worst dB"
+
+# match: 75 ohm with 1 pF rises with frequency, so the worst is the 1.5 GHz point itself
+proc rc_gamma_db {frequency} {
+    set x [expr {2 * acos(-1) * $frequency * 75e-12}]
+    return [expr {20 * log10($x / sqrt(4 + $x * $x))}]
+}
+lassign [run rising "rload line 0 75\ncload line 0 1p" [measure::match] {s11_max_db s11_1g_max_db s11_1500_db}] worst worst_1g edge
+check "rising match worst at 1.5 GHz" {abs($worst - [rc_gamma_db 1.5e9]) < 0.01} "$worst dB against [format %.3f [rc_gamma_db 1.5e9]]"
+check "rising match worst to 1 GHz" {abs($worst_1g - [rc_gamma_db 1.0e9]) < 0.01} "$worst_1g dB against [format %.3f [rc_gamma_db 1.0e9]]"
+check "band-edge figure" {abs($edge - $worst) < 1e-6} "$edge dB"
+
+# gain: outputs at +1.5 and -1.5 times the pin give 9.54 dB; crossed outputs give the same
+# magnitude, so the sign of the chain is checked by the eye, not here
+set network "rload line 0 75\neplus outp 0 line 0 1.5\neminus outn 0 line 0 -1.5"
+lassign [run gain $network [measure::gain line outp outn] {gain_db}] gain
+check "gain of 3" {abs($gain - 9.5424) < 0.01} "$gain dB"
+set network "rload line 0 75\neplus outp 0 line 0 0.75\neminus outn 0 line 0 -0.75"
+lassign [run half $network [measure::gain line outp outn] {gain_db}] gain
+check "gain of 1.5, not 3" {abs($gain - 3.5218) < 0.01} "$gain dB"
+
+# boost: a zero at 300 MHz and a pole at 3 GHz; inner pair with one pole at 2 GHz
+set network [join {
+    "rload line 0 75"
+    "eshelf drive 0 line 0 1"
+    "rseries drive outp 1k"
+    "rshunt outp 0 111.1111"
+    "cseries drive outp 0.5305p"
+    "enegative outn 0 outp 0 -1"
+    "einner inner_drive 0 line 0 1"
+    "rinner inner_drive inner_p 1k"
+    "cinner inner_p 0 79.577f"
+    "einner_n inner_n 0 inner_p 0 -1"
+} \n]
+set zero 3.0e8
+set pole [expr {1.0 / (2 * acos(-1) * 0.5305e-12 * 100.0)}]
+set expected [expr {10 * log10((1 + pow(1.5e9 / $zero, 2)) / (1 + pow(1.5e9 / $pole, 2)))
+                  - 10 * log10((1 + pow(1e7 / $zero, 2)) / (1 + pow(1e7 / $pole, 2)))}]
+lassign [run boost $network [measure::boost line outp outn inner_p inner_n] {boost_db inner_pole_ghz}] boost corner
+check "boost of a known shelf" {abs($boost - $expected) < 0.05} "$boost dB against [format %.3f $expected]"
+check "inner pole at 2 GHz" {abs($corner - 2.0) < 0.05} "$corner GHz"
+
+# fundamental: 0.2 V at 750 MHz with a 0.05 V third harmonic, output three times the pin
+set network [join {
+    "rload line 0 75"
+    "vtone tone 0 sin(0 0.2 750meg)"
+    "vharmonic in tone sin(0 0.05 2250meg)"
+    "eplus outp 0 in 0 1.5"
+    "eminus outn 0 in 0 -1.5"
+} \n]
+set analysis [join [list "tran 5p 16n 0 5p" "linearize v(in) v(outp) v(outn)" \
+    [measure::fundamental 750e6 5.3333e-9 in outp outn] \
+    "echo \"amplitude_in = \$&amplitude_in\"" "echo \"amplitude_out = \$&amplitude_out\""] \n]
+lassign [run fundamental $network $analysis {amplitude_in amplitude_out}] tone output
+check "fundamental without its harmonic" {abs($tone - 0.2) < 0.002} "$tone V"
+check "fundamental of the output" {abs($output - 0.6) < 0.006} "$output V"
+
+# a deck whose output node is missing must fail
+check "missing node fails" {[catch {run missing "rload line 0 75" [measure::gain line nowhere outn] {gain_db}}]} "error raised"
+
+file delete -force $directory
+if {$failures} {
+    puts "measure: $failures failed"
+    exit 1
+}
+puts "measure: all passed"
