@@ -2,7 +2,7 @@ Design review record
 ====================
 
 The plan was reviewed before any circuit existed, by hand calculation on the specification
-and the architecture. Each finding below was worked as a concrete failing case, and each fix
+and the architecture. Later changes to the plan get the same review. Each finding below was worked as a concrete failing case, and each fix
 is in the design. The last column names the test or run that covers the finding today. No
 limit of the specification was eased.
 
@@ -64,10 +64,13 @@ First review
      - Comparator kickback dips the replica node by 1 to 2.7 %.
      - medium
      - vref reaches the comparator through an on-chip RC copy of the replica node.
-     - ``cal`` bench at every corner (a stepped trip-point run is not built yet).
+     - ``trip`` bench: code 16, vref at the replica level, 0.5 mV steps in series with the
+       replica input; project row ``kickback_trip`` holds the trip point within ±1 mV.
 
 Second review
 -------------
+
+A second reading of the plan and the specification found three cases. Each held for the plan.
 
 .. list-table::
    :header-rows: 1
@@ -80,20 +83,65 @@ Second review
      - Covered by
    * - 9
      - A purely PTAT trim current, held after calibration, lets I·R drift by -24 % to +31 %
-       when the die changes temperature after calibration.
+       when the die changes temperature after calibration (0.40 V to 0.31 V from 85 C to 0 C).
      - high
-     - bias_ref adds a Vgs/R current to the PTAT current that feeds the DAC.
-     - Not yet covered: the run that calibrates at one temperature extreme and measures at
-       the other is pending.
+     - bias_ref adds a Vgs/R current to the PTAT current that feeds the DAC. At a held code
+       the replica I·R now moves by -0.4 % to +1.5 % of its 27 C value from 0 to 85 C.
+     - Scratch runs at 0, 27 and 85 C only. The run that calibrates at one temperature
+       extreme and checks headroom and p1db at the other is pending.
    * - 10
-     - The DC-coupled chain has no offset budget; a 3-sigma offset can exceed half of a
-       60 mV eye.
+     - The DC-coupled chain has no offset budget, and a 3-sigma offset could exceed half of
+       a 60 mV eye.
      - high
-     - Pending: an eye run over mismatch samples printing the output offset.
-     - Pending.
+     - None yet in the circuit. A hand estimate from the kit's mismatch coefficients gives
+       about 4.4 mV sigma at the preamplifier output, mostly from Rf.
+     - Pending: an eye run over mismatch samples that prints the output offset and requires
+       30 mV on each side of 0 V.
    * - 11
      - Reset released before the reference settles holds a wrong trim code.
      - medium
      - The port table requires rst_n low until 1 us after vdd and vref are valid.
-     - ``startup`` bench releases reset 1 us after the ramp, calibrates and prints the
-       final I·R error.
+     - ``startup`` bench: reset released 1 us after the ramp, then calibration; project row
+       ``startup_calibration`` holds the replica error under 5 %.
+
+Review of the changes
+---------------------
+
+Three changes to the plan were reviewed by reading and hand calculation, with two bench runs:
+the preamplifier runs wholly from the untrimmed vbu at 1.4 to 1.7 mA, the splitter is a
+source-degenerated pair with split tails, and the VGA pair is wider with a new bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - M1 takes the pFET load less I3, and the load's gate line came from two units, so the
+       load's 2.6 % sigma became about 5 % sigma of M1 current (±14 mV on out at 3 sigma).
+     - medium
+     - The gate line is built from eight units a side.
+     - Pending: mismatch samples of the loop, s11 and p1db benches.
+   * - 13
+     - The VGA codes gave two gain levels: code 1 added 8 to 11 dB and codes 4 to 7 added
+       1.4 dB together.
+     - medium
+     - The always-on device is about one bank step, so the codes span about 10 dB with a
+       first step of 4 dB. Steps equal in dB would need a bank weighted in dB.
+     - ``gain`` bench prints every code at every corner.
+   * - 14
+     - The S11 sweep stopped short of 1.5 GHz, so the reported worst was 0.55 to 0.7 dB too
+       good.
+     - low
+     - A linear grid that lands on 1.0 and 1.5 GHz, the maximum taken over the whole grid.
+     - ``tests/measure.test.tcl`` (a load whose reflection rises to the band edge).
+   * - 15
+     - The driven splitter source follows 0.71 of out, against 0.5 for a shared tail, so the
+       tail keeps only about 0.1 V above saturation at ss_cold.
+     - low
+     - None needed; the least tail voltage is printed.
+     - ``p1db`` bench prints ``splitter_tail_min``.

@@ -50,8 +50,8 @@ Gain codes bunched at the top
    A bank of 20, 40 and 80 um at L = 0.15 beside an always-on device of 8 um at L = 0.5 took the
    gain from 2.9 dB at code 0 to 13.6 dB at code 1, with 3 dB over the other six codes. The first
    bank step was five times the always-on conductance. Fix: a wider pair (120 um), a bank of 6, 12
-   and 24 um and an always-on device of 16 um, about one bank step, so the codes span 5.6 to
-   15.2 dB at tt with a first step of 4 dB.
+   and 24 um and an always-on device of 16 um, about one bank step, so the codes span 5.7 to
+   15.3 dB at tt with a first step of 4 dB.
 
 Calibration logic
 -----------------

@@ -27,7 +27,35 @@ below comes from the schematic, with junction areas on every device and estimate
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, in the whole `signoff run signoff/agrim.toml` of this
+revision (run on this machine on 2026-12-19, the same run that CI makes). Mismatch rows show the worst
+of 30 fixed-seed samples at each corner. Nothing comes from an extracted layout or from the model yet.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| eye height, PRBS7 through the cable, calibrated (mV) | >= 60 | 108.2 | 94.6 | 140.8 | 151.9 |
+| eye width (UI) | >= 0.5 | 0.777 | 0.768 | 0.758 | 0.805 |
+| power (mW) | <= 70 at tt | 39.5 | | | |
+| worst \|S11\|, 10 MHz to 1.5 GHz (dB) | <= -10 | -23.2 | -13.1 | -15.5 | -16.6 |
+| worst \|S11\|, 10 MHz to 1 GHz (dB), stretch | <= -15 | -25.6 | -16.9 | -20.5 | -16.6 |
+| low-frequency gain, gain 7, eq 0 (dB) | >= 12 | 15.3 | 13.5 | 16.9 | 18.2 |
+| boost at 1.5 GHz, eq 7 (dB) | >= 6 | 10.2 | 9.1 | 9.8 | 11.3 |
+| input 1-dB compression at 750 MHz, gain 0 (mVpp) | >= 100 | 154.7 | 169.8 | 135.6 | 147.9 |
+| replica I·R error after trim, worst of 30 samples (%) | <= 5 | 1.40 | 1.54 | 1.31 | 1.51 |
+| reset release to cal_done (ns) | <= 300 | 149.3 | 149.3 | 149.3 | 149.3 |
+| untrimmed I·R at code 16 (%), printed | | -2.1 | -3.8 | -6.1 | +0.5 |
+| preamplifier loop phase margin (deg) | >= 45 | 70.8 | 73.0 | 72.2 | 70.5 |
+| reference loop gain, largest (dB) | <= -2 | -9.1 | -9.2 | -9.0 | -9.0 |
+| reference settling after a 10 us ramp (us) | <= 1 | 0 | 0 | 0 | 0 |
+| comparator trip point with kickback (mV), own row | -1 to 1 | 0.5 | 0.5 | 0.5 | 0 |
+| I·R error, reset released 1 us after the ramp (%), own row | <= 5 | 0.94 | 0.86 | 0.68 | 0.57 |
+
+The eye runs at eq 5 and gain 4 at every corner, recorded in `benches/eye.sp`. The held trim codes
+are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The VGA spans 5.7 to
+15.3 dB of chain gain at tt over its eight codes, and the equalizer -4.6 to +10.2 dB of boost.
+
+The rows of the model, the logic's sign-off bench and its OpenROAD flow are not built yet, so the
+verdict is SIGNOFF OPEN. `signoff/pending` lists them with every other part not yet built.
 
 ## Ports
 
