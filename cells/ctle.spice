@@ -6,12 +6,14 @@
 * stays at vdd - 0.20 V for every code.
 * Each steered unit is a pair of tail sources, one under A and one under B; the code switches their
 * gates between vbn and vss, so no switch sits in series with a tail.
+* Copies made with m carry mult = m: the kit scales mismatch by mult only, so the one draw of an
+* m-copy then has the spread of m fingers.
 .subckt ctle inp inn outp outn eq0 eq1 eq2 vbn vdd vss
 * high-pass pre-stage pair, 4 mA a side near gm/Id 10 (40 mS)
 xmh1 hpn inp htail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 xmh2 hpp inn htail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 * pre-stage tail 8 mA: 384 vbn units
-xmht htail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=384 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmht htail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=384 mult=384 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tanks: two coils in series a side
 xln1 vdd lmn vss coil
 xln2 lmn hpn vss coil
@@ -57,14 +59,14 @@ xma2 outp inn atail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=8
 xmb1 outp hpn btail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 xmb2 outn hpp btail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 * fixed flat tail 0.5 mA: 24 vbn units
-xmta atail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmta atail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * steered tails: bit k moves 0.5 mA * 2^k from A to B
-xmua0 atail ga0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmub0 btail gb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmua1 atail ga1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmub1 btail gb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmua2 atail ga2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=96 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmub2 btail gb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=96 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmua0 atail ga0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmub0 btail gb0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmua1 atail ga1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmub1 btail gb1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmua2 atail ga2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmub2 btail gb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * tail gate switches: pass vbn or clamp to vss
 xmsa0 ga0 eqb0 vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca0 ga0 eqt0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

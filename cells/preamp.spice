@@ -13,6 +13,8 @@
 * because the reference current is a voltage over res_high_po.
 * Output level: out = Vgs1 + I3*Rf. Vgs1 is about 0.85 V at ss, 1.62 V, 0 C, so I3*Rf = 0.32 V puts out
 * near 1.17 V there: the splitter's tail keeps 0.25 V and the load 0.30 V at the 1-dB input.
+* Copies made with m carry mult = m: the kit scales mismatch by mult only, so the one draw of an
+* m-copy then has the spread of m fingers.
 .subckt preamp in out ref vbu vdd vss
 * input device M1, 1.4 to 1.7 mA near gm/Id 11 (15 to 19 mS); narrow for Vgs1 and linear range
 xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58 ps=140.58
@@ -20,9 +22,9 @@ xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=20.3 as=20.3 pd=140.58
 xrf1 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrf2 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 * gate sink I3 = 1.6 mA: 76 vbu units of 20.8 uA, I3*Rf = 0.32 V
-xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 mult=76 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pFET load: 1.8 mA for M1 and 1.6 mA for I3, 164 units of 20.8 uA; L = 0.4 for output resistance
-xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 mult=164 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pFET gate line: eight units from vbu, each its own instance. M1 takes the load less I3, so a
 * load error grows by 3.4/1.8 in M1; two units gave about 5 % sigma of M1 current.
 xmb0 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -45,8 +47,8 @@ xmd7 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=
 xr1 ref rg vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 ad=5.08 as=5.08 pd=35.58 ps=35.58
 xrr1 ref rfm vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrr2 rfm rg vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-xr3 rg vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrp ref pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3 rg vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=19 mult=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrp ref pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=41 mult=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reference gate to ground, 3.6 pF
 xcg1 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg2 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -4,13 +4,15 @@
 * no DC crosses it, and the gain falls to about 2*RL/(R + 2/gm), 3 to 4 dB, about 3 dB below
 * the plain pair, for a 1-dB input about twice as large. The wide pair (gm/Id near 15) keeps
 * Vgs near 0.81 V at ss, 1.62 V, 0 C, so the tails hold 0.25 V at the 1-dB input.
+* Copies made with m carry mult = m: the kit scales mismatch by mult only, so the one draw of an
+* m-copy then has the spread of m fingers.
 .subckt splitter inp inn outp outn vbn vdd vss
 * input pair, 1.5 mA a side; wide for low Vgs
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 * split tails 1.5 mA each: 72 vbn units a side
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * source degeneration R_u/6 (67 ohm) between the tails
 xrd1 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd2 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25

@@ -2,13 +2,15 @@
 * Split tails leave no DC across the degeneration, so the code moves gain and not the common mode.
 * An always-on triode device sets the minimum gain; without it code 0 would leave only the tails'
 * output resistance between the sources.
+* Copies made with m carry mult = m: the kit scales mismatch by mult only, so the one draw of an
+* m-copy then has the spread of m fingers.
 .subckt vga inp inn outp outn gain0 gain1 gain2 vbn vdd vss
 * input pair, 1 mA a side, wide for gm: maximum gain is about gm*R_L
 xm1 outn inp sn vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xm2 outp inn sp vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * split tails, 1 mA each: 48 vbn units
-xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmtp sp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * loads R_u/2 a side (200 ohm)
 xrln1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrln2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25

@@ -93,10 +93,12 @@ A second reading of the plan and the specification found three cases. Each held 
      - The DC-coupled chain has no offset budget, and a 3-sigma offset could exceed half of
        a 60 mV eye.
      - high
-     - None yet in the circuit. A hand estimate from the kit's mismatch coefficients gives
-       about 4.4 mV sigma at the preamplifier output, mostly from Rf.
-     - Pending: an eye run over mismatch samples that prints the output offset and requires
-       30 mV on each side of 0 V.
+     - Still open. The ``offset`` bench over 30 mismatch samples a corner gives up to
+       23 mV at the output at the eye code (3.8 to 4.1 mV sigma at the preamplifier), where
+       the eye's least one-sided opening is 40 mV. An offset trim at the splitter is the
+       planned fix.
+     - Project row ``output_offset`` (10 mV each way, so 30 mV stays on each side of 0 V);
+       unmet and listed in ``signoff/pending``.
    * - 11
      - Reset released before the reference settles holds a wrong trim code.
      - medium

@@ -53,6 +53,15 @@ Gain codes bunched at the top
    and 24 um and an always-on device of 16 um, about one bank step, so the codes span 5.7 to
    15.3 dB at tt with a first step of 4 dB.
 
+Mismatch model
+--------------
+
+Copies made with m over-counted mismatch
+   The kit scales a device's mismatch by its own mult parameter, not by the instance's m, so a
+   tail or load of 164 copies drew the spread of one finger. The first offset run gave 25 mV
+   sigma at the output. Fix: every m-copy carries mult = m; the same run gives 8 to 11 mV
+   sigma.
+
 Calibration logic
 -----------------
 

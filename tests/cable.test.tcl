@@ -12,19 +12,10 @@ set shipped [file join $root cable belden1694a.par]
 set tclsh [info nameofexecutable]
 source $generator
 
-set failures 0
-proc check {name condition {detail ""}} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "cable: $name ... pass $detail"
-    } else {
-        puts "cable: $name ... FAIL $detail"
-        incr failures
-    }
-}
+set test_name cable
+source [file join $here check.tcl]
 
-set temporary [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cable-test-[pid]]
-file mkdir $temporary
+set temporary [temporary_folder]
 
 # skin loss of 10.5 ohm/m at 10 GHz, loss tangent 0.00017, 4.07 ns/m, 75 ohm
 proc expected_loss {length frequency} {
@@ -205,8 +196,4 @@ close $handle
 check_rejected "missing key" [file join $temporary nokey.par] "*has no 'loss_tangent'*"
 
 file delete -force $temporary
-if {$failures} {
-    puts "cable: $failures failed"
-    exit 1
-}
-puts "cable: all passed"
+finish

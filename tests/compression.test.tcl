@@ -2,16 +2,8 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts compression.tcl]
 
-set failures 0
-proc check {name condition} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "compression: $name ... pass"
-    } else {
-        puts "compression: $name ... FAIL"
-        incr failures
-    }
-}
+set test_name compression
+source [file join $here check.tcl]
 
 # gain loss of 1 dB per volt of input; against the 0.1 V step the point is 1.1 V
 proc curve {inputs} {
@@ -48,8 +40,4 @@ check "garbled value fails" {[catch {one_db_point {0.1 0.2 x} {0.3 0.6 0.9}}]}
 check "unpaired lists fail" {[catch {one_db_point {0.1 0.2 0.3} {0.3 0.6}}]}
 check "negative amplitude fails" {[catch {one_db_point {0.1 0.2 0.3} {0.3 -0.6 0.9}}]}
 
-if {$failures} {
-    puts "compression: $failures failed"
-    exit 1
-}
-puts "compression: all passed"
+finish

@@ -12,19 +12,10 @@ set script [file join $root scripts eye.tcl]
 set tclsh [info nameofexecutable]
 source [file join $root scripts prbs.tcl]
 
-set failures 0
-proc check {name condition {detail ""}} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "eye: $name ... pass $detail"
-    } else {
-        puts "eye: $name ... FAIL $detail"
-        incr failures
-    }
-}
+set test_name eye
+source [file join $here check.tcl]
 
-set temporary [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] eye-test-[pid]]
-file mkdir $temporary
+set temporary [temporary_folder]
 
 set interval [expr {1.0 / 3e9}]
 set start 10e-9
@@ -209,8 +200,4 @@ close $handle
 check_rejected "trace with too few points" [file join $temporary sparse.txt] "*too few points*"
 
 file delete -force $temporary
-if {$failures} {
-    puts "eye: $failures failed"
-    exit 1
-}
-puts "eye: all passed"
+finish

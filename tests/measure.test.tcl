@@ -6,19 +6,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 
-set failures 0
-set directory [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
-file mkdir $directory
-
-proc check {name condition detail} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "measure: $name ... pass ($detail)"
-    } else {
-        puts "measure: $name ... FAIL ($detail)"
-        incr failures
-    }
-}
+set test_name measure
+source [file join $here check.tcl]
+set directory [temporary_folder]
 
 # Run a deck and return the named figures
 proc run {name network analysis names} {
@@ -114,8 +104,4 @@ check "fundamental of the output" {abs($output - 0.6) < 0.006} "$output V"
 check "missing node fails" {[catch {run missing "rload line 0 75" [measure::gain line nowhere outn] {gain_db}}]} "error raised"
 
 file delete -force $directory
-if {$failures} {
-    puts "measure: $failures failed"
-    exit 1
-}
-puts "measure: all passed"
+finish

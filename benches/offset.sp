@@ -1,0 +1,47 @@
+output offset at the recorded eye code
+* The chain is DC-coupled from the preamplifier to the slicer, so device mismatch appears as a
+* differential offset at outp - outn. The input is AC-coupled, so the operating point is the
+* offset. The DAC holds code 17 with the half unit on (the tt code; the offset barely moves with it)
+* and eq and gain sit at the eye code of benches/eye.sp. offset_mv is signed.
+
+.include $ROOT/benches/fixtures/slicer_load.spice
+
+vsupply vdd 0 {vdd}
+vref_source vref_bench 0 0.9
+rref vref_bench vref 1k
+
+* board capacitor and pad, open at DC
+vport port 0 0
+rport port line 75
+ccouple line in 10n
+cpad in 0 150f
+
+* code 17, half on, comparator idle
+vcode0 code0 0 {vdd}
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 {vdd}
+vhalf half 0 {vdd}
+vcomparator_clock cmp_clk 0 0
+
+* eye code: eq 5, gain 4
+veq0 eq0 0 {vdd}
+veq1 eq1 0 0
+veq2 eq2 0 {vdd}
+vgain0 gain0 0 0
+vgain1 gain1 0 0
+vgain2 gain2 0 {vdd}
+
+xcore in outp outn vref eq0 eq1 eq2 gain0 gain1 gain2
++ code0 code1 code2 code3 code4 half cmp_clk cmp_out vdd 0 afe_core
+xload outp outn slicer_load
+
+.control
+op
+let offset_mv = (v(outp) - v(outn))*1000
+let preamp_offset_mv = (v(xcore.out) - v(xcore.ref))*1000
+echo "offset_mv = $&offset_mv"
+echo "preamp_offset_mv = $&preamp_offset_mv"
+.endc
+.end
