@@ -49,13 +49,16 @@ of 30 fixed-seed samples at each corner. Nothing comes from an extracted layout 
 | reference settling after a 10 us ramp (us) | <= 1 | 0 | 0 | 0 | 0 |
 | comparator trip point with kickback (mV), own row | -1 to 1 | 0.5 | 0.5 | 0.5 | 0 |
 | I·R error, reset released 1 us after the ramp (%), own row | <= 5 | 0.94 | 0.86 | 0.68 | 0.57 |
+| output offset at the eye code, worst of 30 samples (mV), own row | -10 to 10 | -17.2 | 16.8 | 19.9 | -23.2 |
 
 The eye runs at eq 5 and gain 4 at every corner, recorded in `benches/eye.sp`. The held trim codes
 are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The VGA spans 5.7 to
 15.3 dB of chain gain at tt over its eight codes, and the equalizer -4.6 to +10.2 dB of boost.
 
-The rows of the model, the logic's sign-off bench and its OpenROAD flow are not built yet, so the
-verdict is SIGNOFF OPEN. `signoff/pending` lists them with every other part not yet built.
+The output offset over mismatch is not met: the chain is DC-coupled from the preamplifier to the
+slicer and has no offset trim yet, so up to 23 mV of offset eats into the eye's 40 mV least
+one-sided opening. The rows of the model, the logic's sign-off bench and its OpenROAD flow are not
+built yet, so the verdict is SIGNOFF OPEN. `signoff/pending` lists them with every other part not yet built.
 
 ## Ports
 
