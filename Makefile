@@ -3,17 +3,32 @@
 SHELL := /bin/bash
 BUILD := build
 SIGNOFF_CONFIG := signoff/agrim.toml
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CROSSED := sweeps/crossed.toml
+CROSSED_CORNERS := ff_hot_low_rc,ff_hot_high_rc,ff_cold_high_rc,ss_cold_high_supply,ss_cold_low_rc,ss_hot_low_rc,sf_cold,sf_hot,fs_cold,fs_hot
 CORNER ?= tt
 
 GENERATED := $(BUILD)/rtl/cal_sar.vvp $(BUILD)/cable/cable.spice $(BUILD)/prbs/prbs7.spice
+LAYOUTS := $(BUILD)/layout/preamp.gds $(BUILD)/layout/splitter.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test unit signoff eye clean sweep-untrimmed
+.PHONY: all build test unit signoff eye eye-samples clean sweep-untrimmed crossed pictures
 
 # whole chain at typical
 all: build
 	signoff sim $(SIGNOFF_CONFIG) eye --corner $(CORNER)
 
-build: $(GENERATED)
+build: $(GENERATED) $(LAYOUTS)
+
+# drawn blocks, Magic Tcl from the kit's device generators
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+
+# layout pictures for the datasheet, from whichever layouts are built
+.PHONY: pictures
+pictures:
+	tclsh layout/picture.tcl
 
 # logic for d_cosim
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
@@ -25,20 +40,43 @@ $(BUILD)/cable/cable.spice: cable/cable.tcl cable/belden1694a.par
 	@mkdir -p $(@D)
 	tclsh cable/cable.tcl cable/belden1694a.par $@
 
-# PRBS7 source, three periods after calibration
-$(BUILD)/prbs/prbs7.spice: scripts/prbs.tcl
+# PRBS7 source from power-up to the end of the eye window
+$(BUILD)/prbs/prbs7.spice: scripts/prbs.tcl Makefile
 	@mkdir -p $(@D)
-	tclsh scripts/prbs.tcl -name vdata -plus emf -minus 0 -bits 381 -rate 3e9 -amplitude 0.2 -start 250e-9 -out $@
+	tclsh scripts/prbs.tcl -name vdata -plus emf -minus 0 -bits 860 -rate 3e9 -amplitude 0.2 -start 0 -out $@
 
 test: unit signoff
 
 unit: build
 	tclsh tests/run.tcl
 
+# every configuration, whole; a limits file is included, not run
 signoff: build
 	@echo "signoff: pending rows"
 	@cat signoff/pending
-	signoff run $(SIGNOFF_CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
+	    echo "signoff: run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# whole chain at one corner
+eye: build
+	signoff sim $(SIGNOFF_CONFIG) eye --corner $(CORNER)
+
+# eye at the three worst output offsets of the mismatch run, beside CI
+eye-samples: build
+	tclsh benches/eye_samples.tcl tt ff_cold
+
+# untrimmed I*R over temperature at every corner, locked and crossed, beside CI
+sweep-untrimmed: build
+	signoff sim $(CROSSED) cal --samples 0 --at temp=0,27,85 --out $(BUILD)/sweeps/untrimmed
+	cat $(BUILD)/sweeps/untrimmed/spec/table.md
+
+# each block's shortest benches at the crossed corners, beside CI
+crossed: build
+	signoff sim $(CROSSED) s11 gain boost p1db loop refloop startup cal offset trip --samples 0 \
+	    --corner $(CROSSED_CORNERS) --out $(BUILD)/sweeps/crossed
+	cat $(BUILD)/sweeps/crossed/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
-agrim eye bench: calibration, then three PRBS7 periods through the cable
-* Reset is released at 20 ns, calibration ends before 220 ns, and data starts at 250 ns.
+agrim eye bench: PRBS7 through the cable from power-up, calibration, then the eye
+* Data is on the line from t = 0, through the calibration (reset released at 20 ns, cal_done near
+* 170 ns) and into the eye window, two PRBS7 periods from 200 ns (bit 600) to 284.67 ns.
 * The equalizer and gain codes below are the recorded eye code, the same at every corner.
-* scripts/eye.tcl folds the second and third periods (292.33 ns to 377 ns).
 
 .param eq_code=5 gain_code=4
 .csparam half_supply={vdd/2}
@@ -9,7 +9,9 @@ agrim eye bench: calibration, then three PRBS7 periods through the cable
 .model cal_sar_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=200p)
 .include $ROOT/build/cable/cable.spice
 .include $ROOT/build/prbs/prbs7.spice
-.include $ROOT/benches/fixtures/slicer_load.spice
+.include $ROOT/benches/slicer_load.spice
+.include $ROOT/cells/afe_core.spice
+.include $ROOT/cells/agrim_afe.spice
 
 * supply and reference
 vsupply vdd 0 {vdd}
@@ -49,20 +51,22 @@ xload outp outn slicer_load
 
 .save v(outp) v(outn) v(in) v(cal_done) i(vsupply)
 + v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3) v(cal_code4)
++ v(xdut.xcore.xoffset.sense_p) v(xdut.xcore.xoffset.sense_n) v(xdut.xcore.out) v(xdut.xcore.ref)
 
 .control
-tran 2p 380n 0 5p
+tran 2p 285n 0 10p
 
 * calibration
 meas tran flag_time when v(cal_done)=half_supply rise=1
 let flag_ns = flag_time*1e9 - 20.05
-meas tran in_before avg v(in) from=150n to=170n
-meas tran in_after avg v(in) from=225n to=245n
+* one whole PRBS7 period on each side, so the data's own mean cancels
+meas tran in_before avg v(in) from=127.333n to=169.667n
+meas tran in_after avg v(in) from=200n to=242.333n
 let in_step_mv = abs(in_after - in_before)*1000
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4
-  meas tran level find v(cal_code$bit) at=240n
+  meas tran level find v(cal_code$bit) at=199n
   if level > half_supply
     let code = code + weight
   end
@@ -73,9 +77,24 @@ echo "cal_code = $&code"
 echo "in_step_mv = $&in_step_mv"
 
 * power over the data window
-meas tran supply_current avg i(vsupply) from=292.333n to=377n
+meas tran supply_current avg i(vsupply) from=200n to=284.667n
 let power_mw = -supply_current*supply*1000
 echo "power_mw = $&power_mw"
+
+* preamplifier offset at the operating point, before data and trim
+let preamp_difference = v(xdut.xcore.out) - v(xdut.xcore.ref)
+meas tran preamp_offset find preamp_difference at=0
+let preamp_offset_mv = preamp_offset*1000
+echo "preamp_offset_mv = $&preamp_offset_mv"
+
+* offset loop: its filtered output across the window, so that an unsettled loop shows as drift
+let sensed = v(xdut.xcore.xoffset.sense_p) - v(xdut.xcore.xoffset.sense_n)
+meas tran sensed_start avg sensed from=200n to=210n
+meas tran sensed_end avg sensed from=274.667n to=284.667n
+let sensed_start_mv = sensed_start*1000
+let sensed_drift_mv = (sensed_end - sensed_start)*1000
+echo "loop_sensed_mv = $&sensed_start_mv"
+echo "loop_drift_mv = $&sensed_drift_mv"
 
 * differential output for scripts/eye.tcl
 let differential = v(outp) - v(outn)

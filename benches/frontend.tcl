@@ -1,15 +1,22 @@
 # Front end small-signal and compression benches
 #
-# Run by signoff once a corner and sample: tclsh benches/frontend.tcl s11|gain|boost|p1db
-# A calibration transient of agrim_afe finds the held code first, then a deck of afe_core
-# holds the code lines at it. Figures are printed as "name = number".
+# Run by signoff once a corner and sample: tclsh benches/frontend.tcl BENCH
+# A calibration transient of the bias and trim blocks with the search logic finds the held code
+# first, then decks of afe_core hold the code lines at it. Figures are printed as
+# "name = number". The mismatch bench runs one calibration and then the match and gain deck of
+# one sample; mismatch_p1db its compression. The drift bench calibrates at the corner's
+# temperature and compresses at the other end of 0 to 85 C.
+#
+# Expanding the kit's devices costs far more than the analyses (about 30 s for the core with its
+# drawn blocks under mismatch), so each deck runs all its analyses, changing sources with alter,
+# and never reparses with alterparam and reset.
 
 set bench [lindex $argv 0]
-if {$bench ni {s11 gain boost p1db}} {
-    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost or p1db)"
+if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift}} {
+    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db or drift)"
     exit 2
 }
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "frontend: $name is not set; run through signoff"
         exit 2
@@ -26,7 +33,8 @@ proc preamble {title} {
         "* $title" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
-        ".include $root/benches/fixtures/slicer_load.spice" \
+        ".include $root/cells/afe_core.spice" \
+        ".include $root/benches/slicer_load.spice" \
         "vsupply vdd 0 {vdd}" \
         "vref_source vref_bench 0 0.9" \
         "rref vref_bench vref 1k"] \n]
@@ -45,6 +53,30 @@ proc code_pins {prefix value bits} {
         lappend lines [pin $prefix$bit [expr {($value >> $bit) & 1}]]
     }
     return [join $lines \n]
+}
+
+# Control lines that move a code's pins
+proc code_alters {prefix value bits} {
+    global vdd
+    set lines {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set volts [expr {(($value >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "alter v${prefix}${bit}_source dc = $volts"
+    }
+    return [join $lines \n]
+}
+
+# Every value printed under a name, in order
+proc figures {output name} {
+    set values {}
+    foreach {- value} [regexp -all -inline -line "^$name = (\\S+)\\s*$" $output] {
+        if {![string is double -strict $value]} {
+            puts stderr "frontend: '$name = $value' is not a number"
+            exit 1
+        }
+        lappend values $value
+    }
+    return $values
 }
 
 # Run one deck and return its log
@@ -82,52 +114,85 @@ proc figure {output name} {
 }
 
 # Calibrate at this corner and sample
+# The deck holds the core's bias and trim blocks alone, in the core's order and ahead of any other
+# kit device, so they draw the mismatch that they have in the decks of the whole core.
 proc trim {} {
     global root
-    set text [preamble "trim transient"]
+    set text [preamble "calibration transient"]
     append text "\n" [join [list \
         ".model cal_sar_logic d_cosim(simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/cal_sar.vvp\"\] delay=200p)" \
-        "vport port 0 0" \
-        "rport port line 75" \
-        "ccouple line in 10n" \
-        "cpad in 0 150f" \
+        "xbias vbp vbu vdd 0 bias_ref" \
+        "xdac code0 code1 code2 code3 code4 half vbp vbn replica vdd 0 idac" \
+        "xcomparator replica vref cmp_clk cmp_out vdd 0 comparator" \
+        "xvref_decap1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" \
+        "xvref_decap2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" \
+        "cw_vbn vbn 0 45f" \
+        "cw_vbu vbu 0 45f" \
+        "cw_vbp vbp 0 20f" \
+        "cw_code0 code0 0 45f" \
+        "cw_code1 code1 0 45f" \
+        "cw_code2 code2 0 45f" \
+        "cw_code3 code3 0 45f" \
+        "cw_code4 code4 0 45f" \
+        "cw_half half 0 45f" \
+        "cw_cmp_clk cmp_clk 0 20f" \
+        "cw_cmp_out cmp_out 0 20f" \
         "vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)" \
         "rclock clock_source clk_cal 100" \
         "* the asynchronous reset acts on an edge in simulation, so rst_n falls at 2 ns" \
         "vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 20n 0 20.1n {vdd})" \
         "rreset reset_source rst_n 100" \
-        [code_pins eq 0 3] \
-        [code_pins gain 7 3] \
-        "xdut in outp outn vref clk_cal rst_n eq0 eq1 eq2 gain0 gain1 gain2" \
-        "+ cal_done cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 vdd 0 agrim_afe" \
-        "xload outp outn slicer_load" \
+        "xlogic clk_cal rst_n cmp_out code0 code1 code2 code3 code4 half cal_done cmp_clk cal_logic" \
+        ".save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(replica)" \
         ".control" \
-        "tran 0.1n 300n" \
-        "meas tran done_volts find v(cal_done) at=300n" \
+        "option trtol=1" \
+        "tran 100p 200n 0 500p" \
+        "meas tran untrimmed_v avg v(replica) from=15n to=19n" \
+        "meas tran done_volts find v(cal_done) at=199n" \
         "let code = 0" \
         "let weight = 1" \
         "foreach bit 0 1 2 3 4" \
-        "  meas tran level find v(cal_code\$bit) at=300n" \
+        "  meas tran level find v(code\$bit) at=199n" \
         "  if level > [expr {$::vdd / 2}]" \
         "    let code = code + weight" \
         "  end" \
         "  let weight = weight * 2" \
         "end" \
+        "echo \"untrimmed_replica_v = \$&untrimmed_v\"" \
         "echo \"cal_done_volts = \$&done_volts\"" \
         "echo \"held_code = \$&code\"" \
         ".endc" \
         ".end"] \n]
     set output [simulate trim $text]
     if {[figure $output cal_done_volts] < $::vdd / 2} {
-        puts stderr "frontend: calibration did not finish within 300 ns"
+        puts stderr "frontend: calibration did not finish within 200 ns"
         exit 1
     }
+    puts "untrimmed_replica_v = [figure $output untrimmed_replica_v]"
     return [expr {int([figure $output held_code])}]
+}
+
+# Held load drop of each calibrated stage, both loads together, against 0.40 V
+proc stage_drops {} {
+    return [join [list \
+        "op" \
+        "let replica_v = v(xcore.replica)" \
+        "let splitter_ir_v = 2*$::vdd - v(xcore.split_p) - v(xcore.split_n)" \
+        "let ctle_ir_v = 2*$::vdd - v(xcore.ctle_p) - v(xcore.ctle_n)" \
+        "let vga_ir_v = 2*$::vdd - v(outp) - v(outn)" \
+        "echo \"replica_v = \$&replica_v\"" \
+        "echo \"splitter_ir_v = \$&splitter_ir_v\"" \
+        "echo \"ctle_ir_v = \$&ctle_ir_v\"" \
+        "echo \"vga_ir_v = \$&vga_ir_v\""] \n]
 }
 
 # afe_core at a held code, driven from a 75-ohm port
 proc core_deck {title code eq gain source analysis} {
     set text [preamble $title]
+    # a later .temp card overrides the corner's
+    if {[info exists ::deck_temperature]} {
+        append text "\n.temp $::deck_temperature"
+    }
     append text "\n" [join [list \
         $source \
         "rport port line 75" \
@@ -148,107 +213,168 @@ proc core_deck {title code eq gain source analysis} {
     return $text
 }
 
+# Input match and stage drops at gain 0, eq 0
+proc match {code} {
+    set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" \
+        "[stage_drops]\n[measure::match]"]
+    set output [simulate s11 $text]
+    foreach name {replica_v splitter_ir_v ctle_ir_v vga_ir_v s11_max_db s11_1g_max_db s11_1500_db} {
+        puts "$name = [figure $output $name]"
+    }
+}
+
+# Low-frequency gain at each {gain eq} setting, in one deck
+proc gains {code settings} {
+    set lines {}
+    foreach setting $settings {
+        lassign $setting gain eq
+        lappend lines [code_alters gain $gain 3] [code_alters eq $eq 3] [measure::gain in outp outn]
+    }
+    set text [core_deck "low-frequency gain" $code 0 0 "vport port 0 dc 0 ac 1" [join $lines \n]]
+    set values [figures [simulate gain $text] gain_db]
+    if {[llength $values] != [llength $settings]} {
+        puts stderr "frontend: the gain deck gave [llength $values] of [llength $settings] gains"
+        exit 1
+    }
+    return $values
+}
+
+# Input 1-dB compression at 750 MHz, gain 0, eq 0
+# The fundamental is read over five cycles after four cycles of settling; an earlier window lets
+# the settling of the pin's bias leak into the smallest step. The steps rise until the gain has
+# fallen by 1 dB from the first, and are dense around the 1-dB inputs met so far (130 to 170 mVpp,
+# an EMF of about twice the input). Each step also reads the stage swings and the headroom
+# margins; they are printed for the first step at or past the 1-dB input, which has the most swing.
+# A 20 ps step reads the same fundamentals as 10 ps within 0.03 %.
+proc compression {code} {
+    set fourier [measure::fundamental 750e6 5.3333e-9 in outp outn]
+    set analysis [join [list \
+        "set reference = 0" \
+        "foreach level 0.02 0.1 0.12 0.14 0.155 0.17 0.185 0.2 0.22 0.25 0.3 0.4 0.5" \
+        "  alter @vport\[sin\] = \[ 0 \$level 750meg \]" \
+        "  tran 20p 12n 0 20p" \
+        "  let preamp_diff = v(xcore.out) - v(xcore.ref)" \
+        "  let splitter_diff = v(xcore.split_p) - v(xcore.split_n)" \
+        "  let ctle_diff = v(xcore.ctle_p) - v(xcore.ctle_n)" \
+        "  let vga_diff = v(outp) - v(outn)" \
+        "  meas tran preamp_pp pp preamp_diff from=5.3333n to=12n" \
+        "  meas tran splitter_pp pp splitter_diff from=5.3333n to=12n" \
+        "  meas tran ctle_pp pp ctle_diff from=5.3333n to=12n" \
+        "  meas tran vga_pp pp vga_diff from=5.3333n to=12n" \
+        "  meas tran out_high max v(xcore.out) from=5.3333n to=12n" \
+        "  meas tran tail_low min v(xcore.xsplitter.tail) from=5.3333n to=12n" \
+        "  let preamp_ratio = preamp_pp/0.4" \
+        "  let splitter_ratio = splitter_pp/0.8" \
+        "  let ctle_ratio = ctle_pp/0.8" \
+        "  let vga_ratio = vga_pp/0.8" \
+        "  let pfet_vsd = $::vdd - out_high" \
+        "  echo \"margins = \$&preamp_ratio \$&splitter_ratio \$&ctle_ratio \$&vga_ratio \$&pfet_vsd \$&tail_low\"" \
+        "  linearize v(in) v(outp) v(outn)" \
+        $fourier \
+        "  echo \"step = \$&amplitude_in \$&amplitude_out\"" \
+        "  let step_gain = amplitude_out/amplitude_in" \
+        "  if \$reference = 0" \
+        "    set reference = \"\$&step_gain\"" \
+        "  end" \
+        "  let past_point = db(step_gain/\$reference) le -1" \
+        "  set stop = \"\$&past_point\"" \
+        "  if \$stop" \
+        "    break" \
+        "  end" \
+        "end"] \n]
+    set output [simulate p1db [core_deck "compression sweep" $code 0 0 \
+        "vport port 0 sin(0 0.02 750meg)" $analysis]]
+
+    set inputs {}
+    set outputs {}
+    foreach {- input amplitude} [regexp -all -inline -line {^step = (\S+) (\S+)\s*$} $output] {
+        lappend inputs $input
+        lappend outputs $amplitude
+    }
+    set margins [regexp -all -inline -line {^margins = (.*\S)\s*$} $output]
+    if {[llength $margins] != 2 * [llength $inputs]} {
+        puts stderr "frontend: the compression deck gave [llength $inputs] steps and [expr {[llength $margins] / 2}] margin lines"
+        exit 1
+    }
+    puts "compression_steps = [llength $inputs]"
+    if {[catch {one_db_point $inputs $outputs} peak]} {
+        puts stderr "frontend: $peak"
+        exit 1
+    }
+    puts "p1db_mvpp = [format %.1f [expr {2000.0 * $peak}]]"
+
+    # the last step is the first at or past 1 dB
+    set names {preamp_swing_ratio splitter_swing_ratio ctle_swing_ratio vga_swing_ratio pfet_vsd_min splitter_tail_min}
+    set values [lindex $margins end]
+    if {[llength $values] != [llength $names]} {
+        puts stderr "frontend: unreadable margins '$values'"
+        exit 1
+    }
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            puts stderr "frontend: $name '$value' is not a number"
+            exit 1
+        }
+        puts "$name = $value"
+    }
+}
+
+source [file join $root scripts measure.tcl]
+source [file join $root scripts compression.tcl]
+
 set code [trim]
 puts "held_code = $code"
 
-source [file join $root scripts measure.tcl]
-
 switch $bench {
     s11 {
-        # reflection at the port, board capacitor included
-        set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" [measure::match]]
-        set output [simulate s11 $text]
-        foreach name {s11_max_db s11_1g_max_db s11_1500_db} {
-            puts "$name = [figure $output $name]"
-        }
+        match $code
     }
     gain {
         # every gain code, no equalization
-        foreach gain {0 1 2 3 4 5 6 7} {
-            set text [core_deck "low-frequency gain" $code 0 $gain "vport port 0 dc 0 ac 1" \
-                [measure::gain in outp outn]]
-            set value [figure [simulate gain$gain $text] gain_db]
-            puts "gain_code${gain}_db = $value"
-            if {$gain == 7} {
-                puts "lf_gain_db = $value"
-            }
+        set settings {{0 0} {1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {7 0}}
+        foreach setting $settings value [gains $code $settings] {
+            puts "gain_code[lindex $setting 0]_db = $value"
         }
+        puts "lf_gain_db = $value"
     }
     boost {
         # every equalizer code at maximum gain
+        set lines {}
         foreach eq {0 1 2 3 4 5 6 7} {
-            set text [core_deck "equalizer boost" $code $eq 7 "vport port 0 dc 0 ac 1" \
-                [measure::boost in outp outn xcore.split_p xcore.split_n]]
-            set output [simulate boost$eq $text]
-            puts "boost_eq${eq}_db = [figure $output boost_db]"
-            if {$eq == 7} {
-                puts "boost_db = [figure $output boost_db]"
-                puts "splitter_pole_ghz = [figure $output inner_pole_ghz]"
-            }
+            lappend lines [code_alters eq $eq 3] \
+                [measure::boost in outp outn xcore.split_p xcore.split_n]
         }
+        set text [core_deck "equalizer boost" $code 0 7 "vport port 0 dc 0 ac 1" [join $lines \n]]
+        set output [simulate boost $text]
+        set boosts [figures $output boost_db]
+        set poles [figures $output inner_pole_ghz]
+        if {[llength $boosts] != 8 || [llength $poles] != 8} {
+            puts stderr "frontend: the boost deck gave [llength $boosts] of 8 codes"
+            exit 1
+        }
+        foreach eq {0 1 2 3 4 5 6 7} value $boosts {
+            puts "boost_eq${eq}_db = $value"
+        }
+        puts "boost_db = [lindex $boosts end]"
+        puts "splitter_pole_ghz = [lindex $poles end]"
     }
     p1db {
-        # fundamental of a 750 MHz tone, last eight cycles of 16 ns
-        source [file join $root scripts compression.tcl]
-        set fourier [measure::fundamental 750e6 5.3333e-9 in outp outn]
-        set analysis [join [list \
-            "foreach level 0.02 0.06 0.1 0.14 0.18 0.22 0.26 0.3 0.36 0.44 0.52" \
-            "  alterparam amplitude = \$level" \
-            "  reset" \
-            "  tran 5p 16n 0 5p" \
-            "  linearize v(in) v(outp) v(outn)" \
-            $fourier \
-            "  echo \"step = \$&amplitude_in \$&amplitude_out\"" \
-            "  setplot tran1" \
-            "end"] \n]
-        set source "vport port 0 sin(0 {amplitude} 750meg)\n.param amplitude=0.02"
-        set output [simulate p1db_sweep [core_deck "compression sweep" $code 0 0 $source $analysis]]
-        set inputs {}
-        set outputs {}
-        foreach {- input output} [regexp -all -inline -line {^step = (\S+) (\S+)\s*$} $output] {
-            lappend inputs $input
-            lappend outputs $output
-        }
-        if {[llength $inputs] != 11} {
-            puts stderr "frontend: compression sweep gave [llength $inputs] of 11 steps"
-            exit 1
-        }
-        if {[catch {one_db_point $inputs $outputs} peak]} {
-            puts stderr "frontend: $peak"
-            exit 1
-        }
-        puts "p1db_mvpp = [format %.1f [expr {2000.0 * $peak}]]"
-
-        # stage swings and margins at the 1-dB input
-        set ratio [expr {0.02 / [lindex [lsort -real $inputs] 0]}]
-        set emf [expr {$peak * $ratio}]
-        set analysis [join [list \
-            "tran 5p 16n 0 5p" \
-            "let preamp_diff = v(xcore.out) - v(xcore.ref)" \
-            "let splitter_diff = v(xcore.split_p) - v(xcore.split_n)" \
-            "let ctle_diff = v(xcore.ctle_p) - v(xcore.ctle_n)" \
-            "let vga_diff = v(outp) - v(outn)" \
-            "meas tran preamp_pp pp preamp_diff from=5.3333n to=16n" \
-            "meas tran splitter_pp pp splitter_diff from=5.3333n to=16n" \
-            "meas tran ctle_pp pp ctle_diff from=5.3333n to=16n" \
-            "meas tran vga_pp pp vga_diff from=5.3333n to=16n" \
-            "meas tran out_high max v(xcore.out) from=5.3333n to=16n" \
-            "meas tran tail_low min v(xcore.xsplitter.tail) from=5.3333n to=16n" \
-            "let preamp_ratio = preamp_pp/0.4" \
-            "let splitter_ratio = splitter_pp/0.8" \
-            "let ctle_ratio = ctle_pp/0.8" \
-            "let vga_ratio = vga_pp/0.8" \
-            "let pfet_vsd = $::vdd - out_high" \
-            "echo \"preamp_swing_ratio = \$&preamp_ratio\"" \
-            "echo \"splitter_swing_ratio = \$&splitter_ratio\"" \
-            "echo \"ctle_swing_ratio = \$&ctle_ratio\"" \
-            "echo \"vga_swing_ratio = \$&vga_ratio\"" \
-            "echo \"pfet_vsd_min = \$&pfet_vsd\"" \
-            "echo \"splitter_tail_min = \$&tail_low\""] \n]
-        set output [simulate p1db_margins [core_deck "margins at the 1-dB input" $code 0 0 \
-            "vport port 0 sin(0 $emf 750meg)" $analysis]]
-        foreach name {preamp_swing_ratio splitter_swing_ratio ctle_swing_ratio vga_swing_ratio pfet_vsd_min splitter_tail_min} {
-            puts "$name = [figure $output $name]"
-        }
+        compression $code
+    }
+    mismatch {
+        # one sample: match, then gain at the row's code and at the eye code
+        match $code
+        lassign [gains $code {{7 0} {4 5}}] row_gain eye_gain
+        puts "lf_gain_db = $row_gain"
+        puts "eye_code_gain_db = $eye_gain"
+    }
+    mismatch_p1db {
+        compression $code
+    }
+    drift {
+        # code held from this temperature, compression at the other end of the range
+        set ::deck_temperature [expr {$env(SIGNOFF_TEMP) < 42.5 ? 85 : 0}]
+        puts "drift_temperature_c = $::deck_temperature"
+        compression $code
     }
 }

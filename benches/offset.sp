@@ -1,10 +1,12 @@
 output offset at the recorded eye code
 * The chain is DC-coupled from the preamplifier to the slicer, so device mismatch appears as a
-* differential offset at outp - outn. The input is AC-coupled, so the operating point is the
-* offset. The DAC holds code 17 with the half unit on (the tt code; the offset barely moves with it)
-* and eq and gain sit at the eye code of benches/eye.sp. offset_mv is signed.
+* differential offset at outp - outn, which the offset loop cancels down to its own residual. The
+* input is AC-coupled, so the operating point is the offset. The DAC holds code 17 with the half
+* unit on (the tt code; the offset barely moves with it) and eq and gain sit at the eye code of
+* benches/eye.sp. offset_mv is signed.
 
-.include $ROOT/benches/fixtures/slicer_load.spice
+.include $ROOT/benches/slicer_load.spice
+.include $ROOT/cells/afe_core.spice
 
 vsupply vdd 0 {vdd}
 vref_source vref_bench 0 0.9
@@ -43,5 +45,17 @@ let offset_mv = (v(outp) - v(outn))*1000
 let preamp_offset_mv = (v(xcore.out) - v(xcore.ref))*1000
 echo "offset_mv = $&offset_mv"
 echo "preamp_offset_mv = $&preamp_offset_mv"
+
+* offset loop: correction and headroom
+let correction_mv = (v(xcore.xoffset.error_p) - v(xcore.xoffset.error_n))*1000
+let error_level = (v(xcore.xoffset.error_p) + v(xcore.xoffset.error_n))/2
+let error_tail = v(xcore.xoffset.error_tail)
+let feedback_tail = v(xcore.xoffset.feedback_tail)
+let fold_least = min(v(xcore.xoffset.fold_p), v(xcore.xoffset.fold_n))
+echo "loop_correction_mv = $&correction_mv"
+echo "error_output_level_v = $&error_level"
+echo "error_tail_v = $&error_tail"
+echo "feedback_tail_v = $&feedback_tail"
+echo "feedback_drain_least_v = $&fold_least"
 .endc
 .end

@@ -1,14 +1,10 @@
 * agrim front end, analog core
 * The calibration logic sits outside this cell (agrim_afe), so AC benches can hold the code lines.
+* The bias and trim blocks come first: a deck of those blocks alone, in this order and ahead of any
+* other kit device, draws the same mismatch for them as a deck of the whole core, so a trim found
+* by the short deck holds for the core of the same sample.
 .subckt afe_core in outp outn vref eq0 eq1 eq2 gain0 gain1 gain2
 + code0 code1 code2 code3 code4 half cmp_clk cmp_out vdd vss
-
-* signal path
-xpreamp in out ref vbu vdd vss preamp
-xsplitter out ref split_p split_n vbn vdd vss splitter
-xctle split_p split_n ctle_p ctle_n eq0 eq1 eq2 vbn vdd vss ctle
-* The preamplifier inverts, so the last stage's outputs cross to keep outp in phase with in.
-xvga ctle_p ctle_n outn outp gain0 gain1 gain2 vbn vdd vss vga
 
 * bias and trim
 xbias vbp vbu vdd vss bias_ref
@@ -19,9 +15,18 @@ xcomparator replica vref cmp_clk cmp_out vdd vss comparator
 xvref_decap1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvref_decap2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* signal path
+xpreamp in out ref vbu vdd vss preamp
+xsplitter out ref split_p split_n vbn vdd vss splitter
+xctle split_p split_n ctle_p ctle_n eq0 eq1 eq2 vbn vdd vss ctle
+* The preamplifier inverts, so the last stage's outputs cross to keep outp in phase with in.
+xvga ctle_p ctle_n outn outp gain0 gain1 gain2 vbn vdd vss vga
+
+* output offset loop, back into the splitter's loads
+xoffset outp outn split_p split_n vbn vdd vss offset_loop
+
 * estimated wire, 0.15 fF/um
-cw_out out vss 8f
-cw_ref ref vss 8f
+* The preamplifier and splitter are drawn and abut, so out and ref carry their extracted wiring only.
 cw_split_p split_p vss 8f
 cw_split_n split_n vss 8f
 cw_ctle_p ctle_p vss 8f

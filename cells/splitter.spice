@@ -8,11 +8,13 @@
 * m-copy then has the spread of m fingers.
 .subckt splitter inp inn outp outn vbn vdd vss
 * input pair, 1.5 mA a side; wide for low Vgs
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
-xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
-* split tails 1.5 mA each: 72 vbn units a side
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Drawn as four units of ten 5 um fingers a side in a common-centroid quad. Shared diffusion halves
+* the junctions; the source areas average in the two outer strips of each unit.
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=0.97 pd=5.33 ps=6.388
+xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=0.97 pd=5.33 ps=6.388
+* split tails 1.5 mA each: 72 vbn units a side, two rows of 36 fingers
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.765 pd=5.29 ps=5.584
+xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.765 pd=5.29 ps=5.584
 * source degeneration R_u/6 (67 ohm) between the tails
 xrd1 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd2 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25

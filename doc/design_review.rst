@@ -93,12 +93,11 @@ A second reading of the plan and the specification found three cases. Each held 
      - The DC-coupled chain has no offset budget, and a 3-sigma offset could exceed half of
        a 60 mV eye.
      - high
-     - Still open. The ``offset`` bench over 30 mismatch samples a corner gives up to
-       23 mV at the output at the eye code (3.8 to 4.1 mV sigma at the preamplifier), where
-       the eye's least one-sided opening is 40 mV. An offset trim at the splitter is the
-       planned fix.
-     - Project row ``output_offset`` (10 mV each way, so 30 mV stays on each side of 0 V);
-       unmet and listed in ``signoff/pending``.
+     - The ``offset`` bench over 30 mismatch samples a corner gave up to 23 mV at the output
+       at the eye code (3.8 to 4.1 mV sigma at the preamplifier), where the eye's least
+       one-sided opening is 40 mV. Fixed by the offset loop (cases 16 and 22 to 27).
+     - Project row ``output_offset`` (10 mV each way, so 30 mV stays on each side of 0 V),
+       30 samples at every corner.
    * - 11
      - Reset released before the reference settles holds a wrong trim code.
      - medium
@@ -127,7 +126,8 @@ source-degenerated pair with split tails, and the VGA pair is wider with a new b
        load's 2.6 % sigma became about 5 % sigma of M1 current (±14 mV on out at 3 sigma).
      - medium
      - The gate line is built from eight units a side.
-     - Pending: mismatch samples of the loop, s11 and p1db benches.
+     - Project rows ``preamp_stability_mismatch``, ``s11_mismatch`` and ``p1db_mismatch``, 30
+       samples at ss_cold and ff_cold.
    * - 13
      - The VGA codes gave two gain levels: code 1 added 8 to 11 dB and codes 4 to 7 added
        1.4 dB together.
@@ -147,3 +147,195 @@ source-degenerated pair with split tails, and the VGA pair is wider with a new b
      - low
      - None needed; the least tail voltage is printed.
      - ``p1db`` bench prints ``splitter_tail_min``.
+
+Review of the changed plan
+--------------------------
+
+A separate reading of the plan as changed after the first cut found six cases, restated here.
+Each was held against the first cut's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A start-up offset search clocked at 20 ns (exactly 60 UI, and gcd(60, 127) = 1) samples
+       each PRBS7 bit once at one phase, so with data on the line its count is the bits, not the
+       offset; an unlocked count moves about 0.1 % per mV.
+     - high
+     - A continuous offset loop (``offset_loop``), which sees the mean of the output. Its plan
+       was reviewed on its own (cases 22 to 27).
+     - ``offset`` bench (row ``output_offset``); ``eye`` bench with PRBS7 on the line from
+       power-up, printing the loop's drift across the window.
+   * - 17
+     - The preamplifier's quarter-size copy is a shunt-feedback amplifier with 3.6 pF at each
+       end, and its stability was not shown.
+     - medium
+     - None needed: its phase margin is 64 to 67 degrees.
+     - ``loop`` bench prints ``copy_phase_margin_deg``; project rows ``copy_stability`` and
+       ``copy_stability_mismatch``.
+   * - 18
+     - A model that carries the splitter as a flat gain misses the pole that the equalizer's
+       gates put on its loads (0.9 to 2.5 dB at 1.5 GHz).
+     - medium
+     - The model will fit the splitter with its loaded pole at each eq code.
+     - Not built yet: the model is listed in ``signoff/pending``.
+   * - 19
+     - The headroom window at ``out`` and ``ref`` looked empty for the plan's figures.
+     - held
+     - No change. The circuit keeps the pFET load above 0.38 V and the splitter tail near
+       0.25 V at the 1-dB input at ss_cold.
+     - ``p1db``, ``drift`` and ``mismatch`` benches print ``pfet_vsd_min`` and
+       ``splitter_tail_min``.
+   * - 20
+     - The compression budget looked unable to close by hand (stage shares at least 0.58).
+     - held
+     - No change; the measured 1-dB input is 130 to 170 mVpp.
+     - ``p1db`` at every corner, ``p1db_mismatch`` and ``drift_p1db``.
+   * - 21
+     - ``ref`` looked like a 0.55 kohm node at 1.5 GHz.
+     - low
+     - Already handled: 3.6 pF of MIM on ``ref``.
+     - ``s11`` and ``boost`` benches.
+
+Review of the offset loop plan
+------------------------------
+
+The offset loop's plan (``doc/offset_plan.rst``) was reviewed before it was built, by a reading
+given only the specification and the plan, with small hand-check simulations of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The error amplifier (W/L = 20/4 at 10 uA a side) is in moderate inversion: gain 6 to 7.5,
+       not 14, so the loop gain at the eye code is about 4.5.
+     - high
+     - The same gate area at W/L = 40.
+     - ``offset_loop`` bench prints the loop gain at the eye code and at the codes of the most
+       and least loop gain.
+   * - 23
+     - The residual budget, with the real loop gain, the error amplifier's measured 1.6 mV sigma,
+       the PRBS7 mean and the code step after calibration, reaches 10.4 to 12.1 mV in the eye
+       window.
+     - high
+     - The gain fix, and a measured residual in place of the hand budget.
+     - ``output_offset`` at every corner; the ``eye`` bench prints ``loop_drift_mv``.
+   * - 24
+     - The 80 um feedback pair puts 41 to 46 fF and its gate-drain coupling on each splitter
+       output: about 1 dB less 1.5 GHz gain.
+     - medium
+     - A 20 um cascode on each feedback drain, gate at vdd.
+     - ``boost`` and ``gain`` benches at every corner.
+   * - 25
+     - The loop makes the chain AC-coupled, so a low-frequency gain read near the loop's corner
+       loses up to 2.4 dB at 1 MHz.
+     - medium
+     - The gain rows read at 10 MHz, 15 to 40 times the loop's corner (0.25 to 0.68 MHz at tt),
+       where the loss is under 0.1 dB. The model will carry the high-pass pole.
+     - ``gain`` bench; ``offset_loop`` bench prints the corner.
+   * - 26
+     - The loop nulls the data's mean, not only the offset: a signal that holds one level for
+       microseconds (the pathological patterns of serial digital video) shifts the output by most
+       of its swing.
+     - medium
+     - None in this design: the specification's data is PRBS7, whose mean (1/127 of the swing)
+       costs about 1.4 mV. The limit is stated in the README.
+     - ``eye`` bench (PRBS7 from power-up).
+   * - 27
+     - Droop and arithmetic slips: PRBS7's running disparity spans 14.6 bits, not 7, so the
+       wander is about 2.7 % of the swing at 0.9 MHz; two loop-gain figures and the splitter's
+       load drop were misstated.
+     - low
+     - The plan's text was corrected.
+     - ``offset_loop`` bench prints the corner at three codes.
+
+Repairs after the first cut
+---------------------------
+
+The first cut's sign-off run and a reading of its benches left the cases below open. Each is now
+covered as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The reference's Vgs/R loop (MN5, MN6, XCB) is negative feedback with no stability
+       evidence.
+     - medium
+     - None needed: 66 to 72 degrees of phase margin.
+     - ``refloop`` bench, ``vgs_phase_margin_deg`` (row ``bias_loop_stability``).
+   * - 29
+     - ``reference_startup`` read 0 us at every corner because the reference settles inside the
+       10 us ramp, so the row showed no margin; a start-up branch that turns off too early would
+       pass a fast ramp and fail a slow one.
+     - medium
+     - The ``startup`` bench runs 1 us, 10 us and 1 ms ramps in one transient and prints
+       ``settle_us`` for each (all three judged), with the time from vdd crossing 1.62 V.
+     - Row ``reference_startup``; the planted start-up fault.
+   * - 30
+     - ``ir_error`` judges the replica alone, not the stages that the trim serves.
+     - medium
+     - The ``cal`` bench runs the whole analog core and prints each calibrated stage's load drop
+       (splitter, equalizer summer, VGA) against 0.40 V.
+     - ``cal`` bench, 30 samples at every corner.
+   * - 31
+     - The ``eye`` and ``sweep-untrimmed`` make targets had no rules, and the d_cosim bridges
+       were copied into five decks.
+     - low
+     - Both targets built; the bridges are the cell ``cal_logic``.
+     - ``make sweep-untrimmed`` (results in ``doc/corners.rst``).
+   * - 32
+     - A clean-clone CI run took 34 minutes against the 30 it aims at.
+     - medium
+     - Shorter windows and coarser time steps where a run showed no change: the cal bench runs
+       240 ns, the startup clock runs only around the release, the compression sweep stops at
+       its 1-dB step, and the eye runs 285 ns at a 10 ps step.
+     - The CI run's time, recorded with each bench's CPU time.
+   * - 33
+     - The project's own slicer load sat among fixtures, and a pending line named a bench that
+       exists.
+     - low
+     - The load is ``benches/slicer_load.spice``; the line is gone.
+     - None needed.
+   * - 34
+     - The signal path had no mismatch run.
+     - medium
+     - 30 samples of the loop, match, gain and compression at ss_cold and ff_cold, one
+       calibration a sample.
+     - Project rows ``s11_mismatch``, ``lf_gain_mismatch``, ``p1db_mismatch``,
+       ``preamp_stability_mismatch`` and ``copy_stability_mismatch``.
+   * - 35
+     - A trim held from one end of 0 to 85 C was not run at the other.
+     - medium
+     - The ``drift`` bench calibrates at the corner's temperature and compresses at the other.
+     - Project row ``drift_p1db`` at ss_hot and ss_cold, with the headroom prints.
+   * - 36
+     - The crossings that the ranges allow were not run; the gain at ff, 1.62 V, 85 C with low
+       poly was 8.6 dB against 12 dB.
+     - high
+     - See ``doc/corners.rst``.
+     - ``make crossed``.
+   * - 37
+     - The preamplifier and splitter were not drawn.
+     - high
+     - Magic Tcl scripts from the kit's device generators, with the matching of the plan.
+     - ``signoff/agrim_layout.toml``: DRC, LVS, the extracted preamplifier's S11 and the
+       splitter's own row; the planted layout fault.

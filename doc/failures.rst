@@ -76,3 +76,47 @@ Code 0 at the operating point
    with rst_n low leaves the search registers unknown until the first clock edge, and the DAC
    sits at code 0 at the operating point. Fix: benches lower rst_n 2 ns after the start; the
    preamplifier no longer depends on the code (above).
+
+Output offset loop
+------------------
+
+Error amplifier gain half the plan
+   The planned error amplifier (W/L = 20/4 at 10 uA a side) runs in moderate inversion, not weak,
+   and gives a gain near 7 instead of 14, so the loop gain at the eye code would have been about
+   4.5. Fix: the same 160 um2 of gate at W/L = 40 (four 20/2 fingers a side).
+
+Feedback drains on the splitter's outputs
+   An 80 um feedback pair puts about 45 fF of drain and 19 fF of gate-drain capacitance on each
+   splitter output, which cost about 1 dB of 1.5 GHz gain in a hand-check deck. Fix: a 20 um
+   cascode on each feedback drain, gate at vdd.
+
+Benches
+-------
+
+Second transient restarts the logic
+   A startup deck that ran the 1 ms ramp as a second ``tran`` after the calibration transient
+   lost its co-simulated logic (d_cosim warns of mismatched input counts, which voids the run).
+   Fix: one 1.2 ms transient for all three ramps, with the calibration clock as a 16-cycle PWL
+   burst around the reset release, so that the long ramp costs no clock edges.
+
+Compression window too early
+   A Fourier window that began after three cycles of the 750 MHz tone read the smallest step's
+   input 2 % high, because the pin's bias was still settling from the start of the tone. The
+   1-dB point moved with it. Fix: the window begins after four cycles and holds five.
+
+Layout
+------
+
+Metal1 area on the pFET gate pads
+   The preamplifier's first drawing had 213 metal1 minimum-area errors on the unconnected bottom
+   gate pads of the pFET loads. Fix: a metal1 strip joins the pads.
+
+Latch-up spacing in the splitter's tails
+   The middles of the 29 um tail rows sat more than 15 um from a substrate tap (rule LU.2, 92
+   places in Magic). Fix: tap strips in the three gate channels, tied to the guard ring.
+
+Splitter pair redrawn as fingers
+   Drawing the 200 um pair as forty 5 um fingers moves it to another model bin with halved
+   junctions. Its low-frequency gain rose by 0.4 to 0.5 dB and its tail fell by 18 mV at ss_cold
+   (a fixed-input schematic run of both versions), so the tail margin at the 1-dB input is read
+   again in every compression run.

@@ -1,0 +1,93 @@
+# Preamplifier input match bench
+#
+# Run by signoff once a corner: tclsh benches/preamp_s11.tcl
+# The preamplifier drives its splitter (schematic), which drives the equalizer at eq 0. vbu comes from
+# bias_ref, and vbn from the DAC held at code 17 with the half unit on, the typical corner's code.
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "preamp_s11: $name is not set; run through signoff"
+        exit 2
+    }
+}
+set root [pwd]
+source [file join $root scripts measure.tcl]
+
+# Write the deck
+set deck [file join $env(SIGNOFF_DIR) s11.sp]
+set log [file join $env(SIGNOFF_DIR) s11.log]
+set handle [open $deck w]
+puts $handle [join [list \
+    "* preamplifier input match" \
+    ".include $env(SIGNOFF_HEADER)" \
+    ".include $env(SIGNOFF_NETLIST)" \
+    ".include $root/cells/splitter.spice" \
+    ".include $root/cells/coil.spice" \
+    ".include $root/cells/ctle.spice" \
+    ".include $root/cells/bias_ref.spice" \
+    ".include $root/cells/idac.spice" \
+    "vsupply vdd 0 {vdd}" \
+    "" \
+    "* bias, code 17 with the half unit on" \
+    "xbias vbp vbu vdd 0 bias_ref" \
+    "xdac code0 code1 code2 code3 code4 half vbp vbn replica vdd 0 idac" \
+    "vcode0 code0 0 {vdd}" \
+    "vcode1 code1 0 0" \
+    "vcode2 code2 0 0" \
+    "vcode3 code3 0 0" \
+    "vcode4 code4 0 {vdd}" \
+    "vhalf half 0 {vdd}" \
+    "" \
+    "* 75-ohm port, board capacitor and pad" \
+    "vport port 0 dc 0 ac 1" \
+    "rport port line 75" \
+    "ccouple line in 10n" \
+    "cpad in 0 150f" \
+    "" \
+    "xdut in out ref vbu vdd 0 preamp" \
+    "xsplitter out ref split_p split_n vbn vdd 0 splitter" \
+    "xctle split_p split_n ctle_p ctle_n eq0 eq1 eq2 vbn vdd 0 ctle" \
+    "veq0 eq0 0 0" \
+    "veq1 eq1 0 0" \
+    "veq2 eq2 0 0" \
+    "" \
+    "* estimated wire between blocks, 0.15 fF/um" \
+    "cw_out out 0 8f" \
+    "cw_ref ref 0 8f" \
+    "cw_split_p split_p 0 8f" \
+    "cw_split_n split_n 0 8f" \
+    "cw_ctle_p ctle_p 0 8f" \
+    "cw_ctle_n ctle_n 0 8f" \
+    "cw_vbu vbu 0 45f" \
+    "cw_vbn vbn 0 45f" \
+    "" \
+    ".control" \
+    [measure::match] \
+    ".endc" \
+    ".end"] \n]
+close $handle
+
+# Simulate
+puts "preamp_s11: running $deck"
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    puts stderr "preamp_s11: ngspice failed: $message"
+    exit 1
+}
+set handle [open $log]
+set output [read $handle]
+close $handle
+foreach line [split $output \n] {
+    if {[regexp -nocase {^\s*error|fatal|simulation interrupted|no such vector|doAnalyses: } $line]} {
+        puts stderr "preamp_s11: $line"
+        exit 1
+    }
+}
+
+# Report the figures, failing on a missing one
+foreach name {s11_max_db s11_1g_max_db s11_1500_db} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![string is double -strict $value]} {
+        puts stderr "preamp_s11: '$name' missing from the simulation log"
+        exit 1
+    }
+    puts "$name = $value"
+}
