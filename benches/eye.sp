@@ -3,7 +3,7 @@ agrim eye bench: PRBS7 through the cable from power-up, calibration, then the ey
 * 170 ns) and into the eye window, two PRBS7 periods from 200 ns (bit 600) to 284.67 ns.
 * The equalizer and gain codes below are the recorded eye code, the same at every corner.
 
-.param eq_code=5 gain_code=4
+.param eq_code=6 gain_code=4
 .csparam half_supply={vdd/2}
 .csparam supply={vdd}
 .model cal_sar_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=200p)

@@ -2,7 +2,8 @@
 #
 # Usage: tclsh benches/eye_samples.tcl CORNER [CORNER ...]    (make eye-samples)
 # For each corner: the offset bench over its 30 samples, the eye bench at the corner, then the eye
-# deck that signoff wrote rerun with the mismatch of the three samples of largest output offset.
+# deck that signoff wrote rerun, with its .spiceinit, with the mismatch of the three samples of
+# largest output offset.
 # Both decks place the analog core first and the slicer load next, so sample N draws the same
 # mismatch in both. The preamplifier's offset is printed from both as a check of that.
 
@@ -41,24 +42,26 @@ proc figures {path names} {
 }
 
 set base [file join $root build eye_samples]
-set table {}
-foreach corner $argv {
-    # offsets of every sample
+set corners $argv
+
+# offsets of every sample, and the three worst at each corner
+foreach corner $corners {
     set offsets [file join $base offset_$corner]
     run signoff sim signoff/agrim.toml offset --corner $corner -j 4 --out $offsets
-    set pairs [read_row [file join $offsets spec values.csv] output_offset $corner]
-    set worst [worst_samples $pairs 3]
-    puts "eye_samples: $corner worst offsets at samples $worst"
+    set pairs($corner) [read_row [file join $offsets spec values.csv] output_offset $corner]
+    set worst($corner) [worst_samples $pairs($corner) 3]
+    puts "eye_samples: $corner worst offsets at samples $worst($corner)"
+}
 
-    # eye at the corner, which also writes the deck
-    set nominal [file join $base eye_$corner]
-    run signoff sim signoff/agrim.toml eye --corner $corner -j 1 --out $nominal
+# eye at each corner, which also writes the deck
+set nominal [file join $base eye]
+run signoff sim signoff/agrim.toml eye --corner [join $corners ,] -j [llength $corners] --out $nominal
+
+# the same deck with each sample's mismatch, all at once
+set jobs {}
+foreach corner $corners {
     set folder [file join $nominal spec eye $corner]
-    set result [figures [file join $folder run.log] {height_mv width_ui}]
-    lappend table [list $corner nominal - [dict get $result height_mv] [dict get $result width_ui]]
-
-    # the same deck with each sample's mismatch
-    foreach sample $worst {
+    foreach sample $worst($corner) {
         set copy [file join $base eye_${corner}_sample_$sample]
         file delete -force $copy
         file copy $folder $copy
@@ -73,16 +76,27 @@ foreach corner $argv {
         set handle [open [file join $copy run.sp] w]
         puts -nonewline $handle $deck
         close $handle
-        puts "eye_samples: $corner sample $sample"
-        if {[catch {exec sh -c "cd $copy && ngspice -b run.sp > run.log 2>&1"} message]} {
-            puts stderr "eye_samples: ngspice failed on $corner sample $sample: $message"
-            exit 1
-        }
-        run sh -c "tclsh scripts/eye.tcl -file $copy/eye.txt -rate 3e9 -start 200e-9 -bits 254 -first 600 >> $copy/run.log"
-        set result [figures [file join $copy run.log] {height_mv width_ui preamp_offset_mv}]
-        set offset [lindex [lsearch -inline -index 0 $pairs $sample] 1]
-        lappend table [list $corner $sample $offset [dict get $result height_mv] [dict get $result width_ui]]
+        puts "eye_samples: starting $corner sample $sample"
+        set command "cd $copy && SPICE_USERINIT_DIR=[file join $nominal spice] ngspice -b run.sp > run.log 2>&1"
+        lappend jobs [list $corner $sample $copy [open "|sh -c [list $command] 2>@1" r]]
     }
+}
+set table {}
+foreach corner $corners {
+    set result [figures [file join $nominal spec eye $corner run.log] {height_mv width_ui}]
+    lappend table [list $corner nominal - [dict get $result height_mv] [dict get $result width_ui]]
+}
+foreach job $jobs {
+    lassign $job corner sample copy channel
+    read $channel
+    if {[catch {close $channel} message]} {
+        puts stderr "eye_samples: ngspice failed on $corner sample $sample: $message"
+        exit 1
+    }
+    run sh -c "tclsh scripts/eye.tcl -file $copy/eye.txt -rate 3e9 -start 200e-9 -bits 254 -first 600 >> $copy/run.log"
+    set result [figures [file join $copy run.log] {height_mv width_ui preamp_offset_mv}]
+    set offset [lindex [lsearch -inline -index 0 $pairs($corner) $sample] 1]
+    lappend table [list $corner $sample $offset [dict get $result height_mv] [dict get $result width_ui]]
 }
 
 # results

@@ -23,6 +23,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEM
     }
 }
 set root [pwd]
+source [file join $root scripts deck.tcl]
 set directory $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
@@ -82,35 +83,12 @@ proc figures {output name} {
 # Run one deck and return its log
 proc simulate {name text} {
     global directory
-    set deck [file join $directory $name.sp]
-    set log [file join $directory $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    puts "frontend: running $name"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "frontend: ngspice failed on $name: $message"
-        exit 1
-    }
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|fatal|simulation interrupted|no such vector|doAnalyses: } $line]} {
-            puts stderr "frontend: $name: $line"
-            exit 1
-        }
-    }
-    return $output
+    return [run_deck $directory $name $text frontend]
 }
 
 # Read one printed value, failing when it is missing
 proc figure {output name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![string is double -strict $value]} {
-        puts stderr "frontend: '$name' missing from the simulation log"
-        exit 1
-    }
-    return $value
+    return [read_figure $output $name frontend]
 }
 
 # Calibrate at this corner and sample
@@ -364,7 +342,7 @@ switch $bench {
     mismatch {
         # one sample: match, then gain at the row's code and at the eye code
         match $code
-        lassign [gains $code {{7 0} {4 5}}] row_gain eye_gain
+        lassign [gains $code {{7 0} {4 6}}] row_gain eye_gain
         puts "lf_gain_db = $row_gain"
         puts "eye_code_gain_db = $eye_gain"
     }

@@ -27,9 +27,9 @@ vcode4 code4 0 {vdd}
 vhalf half 0 {vdd}
 vcomparator_clock cmp_clk 0 0
 
-* eye code: eq 5, gain 4
-veq0 eq0 0 {vdd}
-veq1 eq1 0 0
+* eye code: eq 6, gain 4
+veq0 eq0 0 0
+veq1 eq1 0 {vdd}
 veq2 eq2 0 {vdd}
 vgain0 gain0 0 0
 vgain1 gain1 0 0

@@ -3,7 +3,7 @@ offset loop gain, phase margin and high-pass corner
 * the error amplifier's outputs: a differential AC current into error_p and error_n of the running
 * core gives Z, the same into a second core whose sense nodes are held at AC ground (error
 * amplifier's input gone, loop dead) gives Z0, and T = Z0/Z - 1. The loop's unity-gain frequency is
-* also the high-pass corner that it puts on the data path. Read at the eye code (eq 5, gain 4) and
+* also the high-pass corner that it puts on the data path. Read at the eye code (eq 6, gain 4) and
 * at the codes of the most and the least loop gain (eq 0 with gain 7 and gain 0).
 
 .include $ROOT/benches/slicer_load.spice
@@ -33,8 +33,8 @@ vhalf half 0 {vdd}
 vcomparator_clock cmp_clk 0 0
 
 * equalizer and gain pins, set by the control block
-veq0 eq0 0 {vdd}
-veq1 eq1 0 0
+veq0 eq0 0 0
+veq1 eq1 0 {vdd}
 veq2 eq2 0 {vdd}
 vgain0 gain0 0 0
 vgain1 gain1 0 0
@@ -76,7 +76,7 @@ echo "offset_loop_gain_eye_db = $&dc_db"
 echo "offset_high_pass_eye_mhz = $&corner_mhz"
 
 * most loop gain: eq 0, gain 7
-alter veq0 dc = 0
+alter veq1 dc = 0
 alter veq2 dc = 0
 alter vgain0 dc = {vdd}
 alter vgain1 dc = {vdd}

@@ -12,12 +12,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set root [pwd]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
 
-# Write the deck
-set deck [file join $env(SIGNOFF_DIR) s11.sp]
-set log [file join $env(SIGNOFF_DIR) s11.log]
-set handle [open $deck w]
-puts $handle [join [list \
+# Write and run the deck
+set text [join [list \
     "* preamplifier input match" \
     ".include $env(SIGNOFF_HEADER)" \
     ".include $env(SIGNOFF_NETLIST)" \
@@ -65,29 +63,9 @@ puts $handle [join [list \
     [measure::match] \
     ".endc" \
     ".end"] \n]
-close $handle
-
-# Simulate
-puts "preamp_s11: running $deck"
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-    puts stderr "preamp_s11: ngspice failed: $message"
-    exit 1
-}
-set handle [open $log]
-set output [read $handle]
-close $handle
-foreach line [split $output \n] {
-    if {[regexp -nocase {^\s*error|fatal|simulation interrupted|no such vector|doAnalyses: } $line]} {
-        puts stderr "preamp_s11: $line"
-        exit 1
-    }
-}
+set output [run_deck $env(SIGNOFF_DIR) s11 $text preamp_s11]
 
 # Report the figures, failing on a missing one
 foreach name {s11_max_db s11_1g_max_db s11_1500_db} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value] || ![string is double -strict $value]} {
-        puts stderr "preamp_s11: '$name' missing from the simulation log"
-        exit 1
-    }
-    puts "$name = $value"
+    puts "$name = [read_figure $output $name preamp_s11]"
 }

@@ -120,3 +120,25 @@ Splitter pair redrawn as fingers
    junctions. Its low-frequency gain rose by 0.4 to 0.5 dB and its tail fell by 18 mV at ss_cold
    (a fixed-input schematic run of both versions), so the tail margin at the 1-dB input is read
    again in every compression run.
+
+VGA and boost
+-------------
+
+Gain at hot low-supply crossings
+   With the trim holding I·R, the gain still falls where gm/Id falls: hot, at 1.62 V, with low
+   poly (30 % more tail current for the same I·R). lf_gain read 8.98 dB at ff, 1.62 V, 85 C with low
+   poly and 9.36 dB at ss, 1.62 V, 85 C with low poly, against 12 dB. The 6 to 24 um bank also lost
+   most of its conductance there (about 0.1 V of overdrive over a threshold raised by body bias).
+   Fix: a 280 um pair (four 70 um fingers, gm/Id near 15 at that corner) and a bank of 48, 96 and
+   192 um, for 12.69 dB there and more elsewhere. A longer pair (L = 0.16 to 0.18) gave more gain
+   but compressed at code 0.
+
+VGA codes bunched at the top again
+   The bank that holds the hot corners is about nine times the always-on device, so code 1 adds
+   about 11 dB and codes 1 to 7 span only about 3 dB. No row bounds the spacing; steps equal in dB
+   would need a bank weighted in dB rather than in binary, which is not done.
+
+Drawn preamplifier narrows the chain
+   With the extracted preamplifier in place of its schematic, the boost at ss_hot fell from 8.38 to
+   6.97 dB (and to 6.33 dB with the extracted splitter too): about 170 fF of wiring on ``out``
+   (110 fF of it to vdd) lowered the pole that the splitter bench prints from 1.19 to 0.90 GHz.

@@ -8,7 +8,7 @@ The chain is DC-coupled from the preamplifier to the slicer. Device mismatch in 
 and its copy, the splitter, the equalizer and the VGA appears as a differential offset at
 ``outp - outn``. On the schematic, 30 fixed-seed samples a corner give 7.9 mV sigma at the output
 at tt (3.9 mV sigma at the preamplifier, ``out - ref``) and up to 23 mV worst at ff_cold, at the
-recorded eye code (eq 5, gain 4). The eye's least one-sided opening is about 40 mV, and the output
+recorded eye code (eq 6, gain 4). The eye's least one-sided opening is about 40 mV, and the output
 offset must stay within 10 mV each way over the mismatch run at every corner.
 
 The chain, for reference: pin, preamplifier (about 6 dB, inverting), splitter (a degenerated

@@ -2,7 +2,9 @@
 #
 # Rows from the bottom: I3 sinks and the pFET gate line, M1 with its copy, the resistor row,
 # two rows of pFET loads in one well, then the MIM capacitors. Each row carries its nets on
-# metal2 rails that run left to one metal3 trunk a net.
+# rails that run left to one metal3 trunk a net: out on metal3, the others on metal2. Each
+# rail ends at the last column of its net, and out and in keep a rail's width or more from
+# the supply rails.
 
 drc off
 cellname create preamp
@@ -30,8 +32,22 @@ proc via1 {x y0 y1} {
     rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.06}] [expr {$x + 0.13}] [expr {$y1 - 0.06}]
 }
 
-# Trunks: one metal3 column a net, at the left edge
-set trunk_order {vbu vdd pu in out rg ref vss}
+# Nets whose rails run on metal3, away from the supply rails and the well
+set upper {out}
+
+# Via from metal1 to a metal3 rail, or to a metal2 rail for the other nets
+proc via_net {net x y0 y1} {
+    global upper
+    via1 $x $y0 $y1
+    if {$net in $upper} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        rect metal2 [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] $y1
+        rect via2 [expr {$x - 0.15}] [expr {$middle - 0.15}] [expr {$x + 0.15}] [expr {$middle + 0.15}]
+    }
+}
+
+# Trunks: one metal3 column a net, at the left edge; the metal3 rails' net comes last
+set trunk_order {vbu vdd pu rg in ref vss out}
 set trunk_width 0.8
 set index 0
 foreach net $trunk_order {
@@ -40,14 +56,19 @@ foreach net $trunk_order {
     set reach_high($net) -1e9
     incr index
 }
-set device_left [expr {$trunk(vss) + 2.0}]
+set device_left [expr {$trunk([lindex $trunk_order end]) + 2.0}]
 
-# Metal2 rail from the device region to its trunk, with a via2 on the trunk
+# Rail from the device region to its trunk: metal3 for the upper nets, else metal2 with a via2
+# on the trunk
 proc rail {net y0 y1 x1} {
-    global trunk reach_low reach_high
+    global trunk reach_low reach_high upper
     set x0 [expr {$trunk($net) - 0.4}]
-    rect metal2 $x0 $y0 $x1 $y1
-    rect via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.05}] [expr {$x0 + 0.6}] [expr {$y1 - 0.05}]
+    if {$net in $upper} {
+        rect metal3 $x0 $y0 $x1 $y1
+    } else {
+        rect metal2 $x0 $y0 $x1 $y1
+        rect via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.05}] [expr {$x0 + 0.6}] [expr {$y1 - 0.05}]
+    }
     set reach_low($net) [expr {min($reach_low($net), $y0)}]
     set reach_high($net) [expr {max($reach_high($net), $y1)}]
 }
@@ -81,8 +102,27 @@ proc half_width {kind nf} {
     return [expr {[lindex $positions end] + 0.145}]
 }
 
-# One row of devices: each entry is {name nf w l drain gate}; sources on one rail
+# Metal1 coverage of a source or drain column, as the generator's via percentage
+# (a leading - holds it to the top of the finger, + to the bottom). The generator's viadrn
+# sets the outer columns, which the rails call the source, so the two cross over below.
+# Each column keeps first metal only where its rail crosses, so that source and drain metal
+# never run side by side along a finger: at full length that sidewall was about half of the
+# wiring on out and a third of that on in.
+proc coverage {w span} {
+    lassign $span r0 r1
+    set half [expr {$w / 2.0}]
+    set middle [expr {($r0 + $r1) / 2.0}]
+    if {$middle < -$half / 3.0} {
+        return +[expr {min(100, int(ceil(100.0 * ($r1 + $half) / $w)) + 4)}]
+    } elseif {$middle > $half / 3.0} {
+        return -[expr {min(100, int(ceil(100.0 * ($half - $r0) / $w)) + 4)}]
+    }
+    return [expr {min(100, int(ceil(200.0 * max(abs($r0), abs($r1)) / $w)) + 4)}]
+}
+
+# One row of devices: each entry is {name nf drain gate bottom_gate}; sources on one rail
 # Rails over the diffusion come from the map rails (net -> y0 y1, relative to the row centre).
+# Each rail ends at the last column of its net.
 set cells {}
 proc row {kind w l y entries rails gate_rails} {
     global style cells device_left
@@ -91,13 +131,20 @@ proc row {kind w l y entries rails gate_rails} {
     set pad_low [expr {$y + $half + [dict get $style($kind) pad_low]}]
     set pad_high [expr {$y + $half + [dict get $style($kind) pad_high]}]
     set right $x
+    set reach {}
+    set source_coverage [coverage $w [dict get $rails [dict get $rails source]]]
     foreach entry $entries {
         lassign $entry name nf drain gate bottom_gate
-        set key sky130::sky130_fd_pr__[dict get $style($kind) device]_01v8/$w/$l/$nf
+        if {$drain eq "gate"} {
+            set drain_coverage -10
+        } else {
+            set drain_coverage [coverage $w [dict get $rails $drain]]
+        }
+        set device sky130::sky130_fd_pr__[dict get $style($kind) device]_01v8
+        set key $device/$w/$l/$nf/$source_coverage/$drain_coverage
         if {![dict exists $cells $key]} {
-            dict set cells $key [magic::gencell_makecell \
-                sky130::sky130_fd_pr__[dict get $style($kind) device]_01v8 \
-                w $w l $l nf $nf guard 0]
+            dict set cells $key [magic::gencell_makecell $device \
+                w $w l $l nf $nf guard 0 viadrn $source_coverage viasrc $drain_coverage]
         }
         set width [half_width $kind $nf]
         set centre [expr {$x + $width}]
@@ -116,7 +163,8 @@ proc row {kind w l y entries rails gate_rails} {
                 rect metal1 [expr {$cx - 0.115}] [expr {$y + $half - 0.1}] [expr {$cx + 0.115}] $pad_high
             } else {
                 lassign [dict get $rails $net] r0 r1
-                via1 $cx [expr {$y + $r0}] [expr {$y + $r1}]
+                via_net $net $cx [expr {$y + $r0}] [expr {$y + $r1}]
+                dict set reach $net [expr {$cx + 0.3}]
             }
             incr column
         }
@@ -129,6 +177,7 @@ proc row {kind w l y entries rails gate_rails} {
         lassign [dict get $gate_rails $gate] g0 g1
         rect metal1 [expr {$centre - 0.13}] $pad_low [expr {$centre + 0.13}] [expr {$y + $g1}]
         via1 $centre [expr {$y + $g0}] [expr {$y + $g1}]
+        dict set reach gate:$gate [expr {$centre + 0.3}]
 
         # bottom pads joined too, to the rails where fingers alternate their gate contacts
         rect metal1 $strip_left [expr {2 * $y - $pad_high}] $strip_right [expr {2 * $y - $pad_low}]
@@ -136,6 +185,7 @@ proc row {kind w l y entries rails gate_rails} {
             lassign [dict get $gate_rails $bottom_gate] g0 g1
             rect metal1 [expr {$centre - 0.13}] [expr {$y - $g1}] [expr {$centre + 0.13}] [expr {2 * $y - $pad_low}]
             via1 $centre [expr {$y - $g1}] [expr {$y - $g0}]
+            dict set reach bottom:$bottom_gate [expr {$centre + 0.3}]
         }
 
         set x [expr {$centre + $width + 0.5}]
@@ -144,15 +194,17 @@ proc row {kind w l y entries rails gate_rails} {
 
     # rails to the trunks, gate rails mirrored below where the pads alternate
     dict for {net span} $rails {
-        if {$net eq "source"} continue
+        if {$net eq "source" || ![dict exists $reach $net]} continue
         lassign $span r0 r1
-        rail $net [expr {$y + $r0}] [expr {$y + $r1}] [expr {$right + 0.2}]
+        rail $net [expr {$y + $r0}] [expr {$y + $r1}] [dict get $reach $net]
     }
     dict for {net span} $gate_rails {
         lassign $span g0 g1
-        rail $net [expr {$y + $g0}] [expr {$y + $g1}] [expr {$right + 0.2}]
-        if {$bottom_gate ne ""} {
-            rail $net [expr {$y - $g1}] [expr {$y - $g0}] [expr {$right + 0.2}]
+        if {[dict exists $reach gate:$net]} {
+            rail $net [expr {$y + $g0}] [expr {$y + $g1}] [dict get $reach gate:$net]
+        }
+        if {[dict exists $reach bottom:$net]} {
+            rail $net [expr {$y - $g1}] [expr {$y - $g0}] [dict get $reach bottom:$net]
         }
     }
     return $right
@@ -165,7 +217,7 @@ for {set group 0} {$group < 19} {incr group} {
 }
 set y_sink 4.0
 set right_sink [row n50 5 0.5 $y_sink $entries \
-    {source vss vss {-2.3 -1.5} in {-1.1 -0.3} rg {0.1 0.9} pu {1.3 2.1}} \
+    {source vss vss {-2.3 -1.5} in {-0.3 0.3} pu {0.8 1.3} rg {1.7 2.2}} \
     {vbu {3.2 3.8}}]
 
 # Row of M1 and its copy: four M1 fingers to one copy finger
@@ -175,13 +227,13 @@ for {set group 0} {$group < 4} {incr group} {
 }
 set y_input [expr {$y_sink + 9.0}]
 set right_input [row n18 4.375 0.18 $y_input $entries \
-    {source vss vss {-1.95 -1.15} out {-0.4 0.4} ref {1.15 1.95}} \
-    {in {3.0 3.6} rg {3.9 4.5}}]
+    {source vss vss {-1.95 -1.15} out {-0.3 0.3} ref {1.15 1.95}} \
+    {in {3.0 3.5} rg {4.2 4.7}}]
 
 # Resistor row: Rf pair outside, the copy's pair inside, a shorted dummy at each end
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 2.25 guard 0]
-set y_resistor [expr {$y_input + 10.0}]
-set resistor_rails {in {-4.0 -3.5} vss {-4.8 -4.3} out {3.5 4.0} ref {4.3 4.8} rg {5.1 5.6}}
+set y_resistor [expr {$y_input + 11.0}]
+set resistor_rails {in {-4.0 -3.5} vss {-5.3 -4.8} ref {3.5 4.0} rg {4.3 4.8} out {5.5 6.0}}
 set index 0
 foreach {name top bottom} {dummy_left vss vss feedback1 out in copy_feedback1 ref middle
         copy_feedback2 rg middle feedback2 out in dummy_right vss vss} {
@@ -197,7 +249,8 @@ foreach {name top bottom} {dummy_left vss vss feedback1 out in copy_feedback1 re
         lassign [dict get $resistor_rails $net] r0 r1
         set far [expr {$direction > 0 ? $y_resistor + $r1 : $y_resistor + $r0}]
         rect metal1 [expr {$x - 0.13}] [expr {min($pad, $far)}] [expr {$x + 0.13}] [expr {max($pad, $far)}]
-        via1 $x [expr {$y_resistor + $r0}] [expr {$y_resistor + $r1}]
+        via_net $net $x [expr {$y_resistor + $r0}] [expr {$y_resistor + $r1}]
+        set resistor_reach($net) [expr {$x + 0.3}]
     }
     set right_resistor [expr {$x + 1.6}]
     incr index
@@ -208,7 +261,7 @@ set x [expr {$device_left + 1.6 + 4.5 * 2}]
 rect metal1 $x [expr {$y_resistor - 3.145}] [expr {$x + 4.5}] [expr {$y_resistor - 2.6}]
 dict for {net span} $resistor_rails {
     lassign $span r0 r1
-    rail $net [expr {$y_resistor + $r0}] [expr {$y_resistor + $r1}] $right_resistor
+    rail $net [expr {$y_resistor + $r0}] [expr {$y_resistor + $r1}] $resistor_reach($net)
 }
 
 # pFET loads: gate line diode first, then four M1 load fingers to one copy load finger
@@ -216,7 +269,7 @@ set entries [list [list load_diode 8 gate pu {}]]
 for {set group 0} {$group < 20} {incr group} {
     lappend entries [list load$group 4 out pu {}] [list copy_load$group 1 ref pu {}]
 }
-set pfet_rails {source vdd vdd {-1.8 -1.1} out {-0.35 0.35} ref {1.1 1.8}}
+set pfet_rails {source vdd vdd {-1.8 -1.1} out {-0.25 0.25} ref {1.1 1.8}}
 set y_load_low [expr {$y_resistor + 9.5}]
 set right_load_low [row p40 4 0.4 $y_load_low $entries $pfet_rails {pu {2.9 3.5}}]
 set entries {}

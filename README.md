@@ -13,52 +13,34 @@ gain, common mode and swing no longer follow the spread of the poly resistors.
 ```
  board                             agrim_afe
  source 75R ─ cable ─ 10 nF ─ pad ─ in ─┬─ preamp ─── out ─┐
-                                        └─ copy ────── ref ─┴─ splitter ─ ctle ─ vga ─ outp/outn ─ slicer
-                                                                            eq[2:0]  gain[2:0]
+                                        └─ copy ────── ref ─┴─ splitter ─ ctle ─ vga ─┬─ outp/outn ─ slicer
+                                                                   ▲       eq[2:0]  gain[2:0]
+                                                                   └──── offset_loop ◄┘
  vref ─ 1k ──────────── comparator ◄── replica ◄─┬─ idac ◄── bias_ref (beta multiplier + Vgs/R)
- clk_cal, rst_n ─ cal_sar ─ cal_code[4:0] ───────┘    └── vbn: tails of splitter, ctle, vga
+ clk_cal, rst_n ─ cal_sar ─ cal_code[4:0] ───────┘    └── vbn: tails of splitter, ctle, vga, offset_loop
                      └── cal_done                     bias_ref ── vbu: preamplifier (untrimmed)
 ```
 
+The chain is DC-coupled from the preamplifier to the slicer, so a continuous offset loop holds the
+output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
+outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
+of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
+0.25 to 0.68 MHz on the data path (`doc/offset_plan.rst`).
+
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
-devices, with the coil as the one lumped model. The calibration search is synthesisable
-SystemVerilog and runs in ngspice through d_cosim with Icarus. Nothing is drawn yet: every figure
-below comes from the schematic, with junction areas on every device and estimated wire loads.
+devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
+Magic Tcl from the kit's device generators (`layout/`), pass DRC and LVS, and are simulated from
+their capacitance extraction in every bench of the chain. The other blocks are schematics with
+junction areas on every device and estimated wire loads. The calibration search is synthesisable
+SystemVerilog and runs in ngspice through d_cosim with Icarus.
+
+| preamplifier | splitter |
+|---|---|
+| ![preamplifier layout](doc/preamp.png) | ![splitter layout](doc/splitter.png) |
 
 ## Results
 
-Every figure below comes from the schematic, in the whole `signoff run signoff/agrim.toml` of this
-revision (run on this machine on 2026-12-19, the same run that CI makes). Mismatch rows show the worst
-of 30 fixed-seed samples at each corner. Nothing comes from an extracted layout or from the model yet.
-
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| eye height, PRBS7 through the cable, calibrated (mV) | >= 60 | 108.2 | 94.6 | 140.8 | 151.9 |
-| eye width (UI) | >= 0.5 | 0.777 | 0.768 | 0.758 | 0.805 |
-| power (mW) | <= 70 at tt | 39.5 | | | |
-| worst \|S11\|, 10 MHz to 1.5 GHz (dB) | <= -10 | -23.2 | -13.1 | -15.5 | -16.6 |
-| worst \|S11\|, 10 MHz to 1 GHz (dB), stretch | <= -15 | -25.6 | -16.9 | -20.5 | -16.6 |
-| low-frequency gain, gain 7, eq 0 (dB) | >= 12 | 15.3 | 13.5 | 16.9 | 18.2 |
-| boost at 1.5 GHz, eq 7 (dB) | >= 6 | 10.2 | 9.1 | 9.8 | 11.3 |
-| input 1-dB compression at 750 MHz, gain 0 (mVpp) | >= 100 | 154.7 | 169.8 | 135.6 | 147.9 |
-| replica I·R error after trim, worst of 30 samples (%) | <= 5 | 1.40 | 1.54 | 1.31 | 1.51 |
-| reset release to cal_done (ns) | <= 300 | 149.3 | 149.3 | 149.3 | 149.3 |
-| untrimmed I·R at code 16 (%), printed | | -2.1 | -3.8 | -6.1 | +0.5 |
-| preamplifier loop phase margin (deg) | >= 45 | 70.8 | 73.0 | 72.2 | 70.5 |
-| reference loop gain, largest (dB) | <= -2 | -9.1 | -9.2 | -9.0 | -9.0 |
-| reference settling after a 10 us ramp (us) | <= 1 | 0 | 0 | 0 | 0 |
-| comparator trip point with kickback (mV), own row | -1 to 1 | 0.5 | 0.5 | 0.5 | 0 |
-| I·R error, reset released 1 us after the ramp (%), own row | <= 5 | 0.94 | 0.86 | 0.68 | 0.57 |
-| output offset at the eye code, worst of 30 samples (mV), own row | -10 to 10 | -17.2 | 16.8 | 19.9 | -23.2 |
-
-The eye runs at eq 5 and gain 4 at every corner, recorded in `benches/eye.sp`. The held trim codes
-are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The VGA spans 5.7 to
-15.3 dB of chain gain at tt over its eight codes, and the equalizer -4.6 to +10.2 dB of boost.
-
-The output offset over mismatch is not met: the chain is DC-coupled from the preamplifier to the
-slicer and has no offset trim yet, so up to 23 mV of offset eats into the eye's 40 mV least
-one-sided opening. The rows of the model, the logic's sign-off bench and its OpenROAD flow are not
-built yet, so the verdict is SIGNOFF OPEN. `signoff/pending` lists them with every other part not yet built.
+RESULTS_PLACEHOLDER
 
 ## Ports
 
@@ -77,31 +59,50 @@ built yet, so the verdict is SIGNOFF OPEN. `signoff/pending` lists them with eve
 
 ## Using it
 
-You need ngspice 45 with d_cosim and Icarus Verilog 13, tclsh 8.6 with tcllib, GNU make, the sky130A
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of
-the specification on the benches here; its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45 with d_cosim and Icarus Verilog 13, tclsh 8.6 with tcllib, GNU make, Magic,
+Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. `signoff` judges every row of the specification on the benches here; its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic, cable model and PRBS source, then runs the whole chain at typical and prints its eye and calibration code |
-| `make test` | the test command: unit tests of the scripts and the logic, then `signoff run signoff/agrim.toml` whole |
+| `make` | builds the logic, cable model, PRBS source and layouts, then runs the whole chain at typical and prints its eye and calibration code |
+| `make test` | the test command: unit tests of the scripts and the logic, then `signoff run` whole on every configuration in `signoff/` |
 | `signoff sim signoff/agrim.toml BENCH --corner CORNER` | one bench at one corner, while designing |
+| `make eye CORNER=ss_hot` | the eye bench at one corner |
+| `make eye-samples` | the eye at the three worst output offsets of the mismatch run, at tt and ff_cold |
+| `make crossed` | each block's short benches at the ten crossed corners of `sweeps/crossed.toml` |
+| `make sweep-untrimmed` | the untrimmed I·R over 0, 27 and 85 C at every corner, locked and crossed |
+| `make pictures` | the layout pictures in `doc/` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test` on a clean clone.
+CI runs `.ci/run`, which installs what it needs and calls `make test` on a clean clone. The
+make targets beside CI take 15 to 60 minutes on 8 cores; their results are in `doc/corners.rst`.
+
+## Limits
+
+- The offset loop nulls the mean of the output. PRBS7's mean costs about 1.4 mV; a pattern that
+  holds one level for microseconds, such as the pathological patterns of serial digital video,
+  would shift the output by most of its swing.
+- The VGA's codes are not equal steps: code 1 adds about 11 dB to code 0, and codes 1 to 7 span
+  about 3 dB.
+- The model of the chain, the logic's own bench and its OpenROAD flow, and the datasheet are not
+  built yet; `signoff/pending` lists them.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | one subcircuit a file: `preamp`, `splitter`, `ctle`, `coil`, `vga`, `bias_ref`, `idac`, `comparator`, `afe_core` (all analog blocks) and the top `agrim_afe` |
+| `cells/` | one subcircuit a file: `preamp`, `splitter`, `ctle`, `coil`, `vga`, `offset_loop`, `bias_ref`, `idac`, `comparator`, `cal_logic` (the search through d_cosim), `afe_core` (all analog blocks) and the top `agrim_afe` |
+| `layout/` | Magic Tcl scripts that draw the preamplifier and the splitter, and the picture script |
 | `rtl/` | `cal_sar`, the calibration search, and its co-simulation wrapper |
 | `cable/` | the cable model generator and its parameter file |
-| `benches/` | ngspice decks and the Tcl command bench for match, gain, boost and compression |
-| `scripts/` | PRBS7 source generator, eye measurement, compression point |
+| `benches/` | ngspice decks, the Tcl command benches for match, gain, boost, compression, mismatch and drift, and the eye-samples driver |
+| `scripts/` | PRBS7 source generator, eye measurement, compression point, sample selection |
+| `sweeps/` | the crossed-corner configuration that runs beside CI |
 | `tests/` | tests of the scripts and the logic; planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review record and the design failures met |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review record, the offset loop's plan, the crossed corners and the design failures met |
 
 ## References
 
