@@ -83,7 +83,8 @@ foreach corner $corners {
 }
 set table {}
 foreach corner $corners {
-    set result [figures [file join $nominal spec eye $corner run.log] {height_mv width_ui}]
+    # signoff runs the eye script after the deck and keeps its output in post.log
+    set result [figures [file join $nominal spec eye $corner post.log] {height_mv width_ui}]
     lappend table [list $corner nominal - [dict get $result height_mv] [dict get $result width_ui]]
 }
 foreach job $jobs {
