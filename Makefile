@@ -23,7 +23,10 @@ build: $(GENERATED) $(LAYOUTS)
 # drawn blocks, Magic Tcl from the kit's device generators
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	@echo "layout: drawing $@, log in $(@D)/$*.log"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	    || { tail -n 40 $*.log; echo "layout: magic failed on $<"; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 # layout pictures for the datasheet, from whichever layouts are built
 .PHONY: pictures

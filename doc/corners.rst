@@ -66,4 +66,149 @@ res_high_po, so the passives' corner hardly moves it; supply and process do.
 The spread is -11.2 % to +4.4 %, inside the DAC's range at every corner, with the replica within
 1.1 % of its target after the trim.
 
-CROSSED_PLACEHOLDER
+Crossed corners
+---------------
+
+Each block's short benches ran once at the ten crossings below, from ``make crossed``
+(``signoff sim sweeps/crossed.toml s11 gain boost p1db loop refloop startup cal offset offset_loop
+trip --samples 0``, nominal devices, on the revision that CI signs off). The mismatch rows
+(``ir_error``, ``output_offset`` and the signal path's) and the eye are not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply (V)
+     - temperature (C)
+     - passives
+   * - ff_hot_low_rc
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.62
+     - 85
+     - high
+   * - ff_cold_high_rc
+     - ff
+     - 1.98
+     - 0
+     - high
+   * - ss_cold_high_supply
+     - ss
+     - 1.98
+     - 0
+     - high
+   * - ss_cold_low_rc
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ss_hot_low_rc
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.62
+     - 0, 85
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.62
+     - 0, 85
+     - typical
+
+Worst figure of each row over the ten crossings, with the crossing that gave it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - at
+     - best
+   * - s11 (dB)
+     - at most -10
+     - -14.53
+     - ff_hot_high_rc
+     - -24.64
+   * - lf_gain (dB)
+     - at least 12
+     - 13.07
+     - ff_hot_low_rc
+     - 25.93
+   * - boost (dB)
+     - at least 6
+     - 7.55
+     - fs_hot
+     - 9.06
+   * - p1db (mVpp)
+     - at least 100
+     - 149.9
+     - ff_cold_high_rc
+     - 232.1
+   * - preamp_stability (deg)
+     - at least 45
+     - 69.6
+     - ff_cold_high_rc
+     - 78.0
+   * - copy_stability (deg)
+     - at least 45
+     - 61.9
+     - ff_cold_high_rc
+     - 71.8
+   * - reference_stability (dB)
+     - at most -2
+     - -8.82
+     - ss_cold_low_rc
+     - -9.23
+   * - bias_loop_stability (deg)
+     - at least 45
+     - 67.1
+     - ss_cold_low_rc
+     - 71.8
+   * - reference_startup (us, three ramps)
+     - at most 1
+     - 0.57
+     - sf_cold
+     - 0.29
+   * - startup_calibration (%)
+     - at most 5
+     - 0.88
+     - ss_cold_high_supply
+     - 0.01
+   * - cal_time (ns)
+     - at most 300
+     - 149.3
+     - every crossing
+     - 149.3
+   * - kickback_trip (mV)
+     - -1 to 1
+     - 1.0
+     - ff_hot_high_rc, ff_cold_high_rc, ss_cold_high_supply
+     - 0
+   * - offset_loop_stability (deg)
+     - at least 45
+     - not measured
+     - ff_hot_low_rc
+     - 88.7 to 97.6 elsewhere
+
+Every row holds at every crossing but one. At ff_hot_low_rc with gain code 0 the offset loop's
+gain is -0.45 dB at every frequency, so the loop has no unity-gain crossing, its phase margin is
+not defined, and the bench's measure fails. The loop is stable there but cancels only about half
+of the offset at that code; at the eye code its gain is 9.7 dB there. It stands in
+``signoff/pending`` as ``crossed_offset_loop``. The least loop gain at gain code 0 is also low at
+sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and ss_hot_low_rc (3.1 dB).
+
+Before the VGA was resized for these crossings, lf_gain read 8.98 dB at ff_hot_low_rc, 9.36 dB at
+ss_hot_low_rc, 11.52 dB at sf_hot and 11.59 dB at fs_hot (``doc/failures.rst``).
+
+Headroom at the 1-dB input, from the same runs: the least pFET Vsd of the preamplifier is 0.355 V
+(fs_cold) and the least splitter tail is 0.242 V (ss_cold_low_rc), 8 mV under the 0.25 V that the
+plan budgets; the compression row itself holds there at 199.7 mVpp.

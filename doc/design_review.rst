@@ -176,7 +176,7 @@ Each was held against the first cut's sign-off run.
      - The preamplifier's quarter-size copy is a shunt-feedback amplifier with 3.6 pF at each
        end, and its stability was not shown.
      - medium
-     - None needed: its phase margin is 64 to 67 degrees.
+     - None needed: its phase margin is 64 to 69 degrees, mismatch included.
      - ``loop`` bench prints ``copy_phase_margin_deg``; project rows ``copy_stability`` and
        ``copy_stability_mismatch``.
    * - 18
@@ -242,8 +242,9 @@ given only the specification and the plan, with small hand-check simulations of 
      - The loop makes the chain AC-coupled, so a low-frequency gain read near the loop's corner
        loses up to 2.4 dB at 1 MHz.
      - medium
-     - The gain rows read at 10 MHz, 15 to 40 times the loop's corner (0.25 to 0.68 MHz at tt),
-       where the loss is under 0.1 dB. The model will carry the high-pass pole.
+     - The gain rows read at 10 MHz, at least 5 times the loop's corner (0.13 to 2.1 MHz over the
+       codes and corners), where the loss is under 0.2 dB. The model will carry the high-pass
+       pole.
      - ``gain`` bench; ``offset_loop`` bench prints the corner.
    * - 26
      - The loop nulls the data's mean, not only the offset: a signal that holds one level for
@@ -308,7 +309,9 @@ covered as the last column says.
      - Shorter windows and coarser time steps where a run showed no change: the cal bench runs
        240 ns, the startup clock runs only around the release, the compression sweep stops at
        its 1-dB step, and the eye runs 285 ns at a 10 ps step.
-     - The CI run's time, recorded with each bench's CPU time.
+     - A clean-clone CI run of this revision took 55 minutes on 8 cores, still over the 30 that
+       it aims at: the 60 compression runs of ``p1db_mismatch`` take half of its 392 CPU-minutes
+       and the four eye runs about 17 minutes each. Open.
    * - 33
      - The project's own slicer load sat among fixtures, and a pending line named a bench that
        exists.
@@ -331,8 +334,11 @@ covered as the last column says.
      - The crossings that the ranges allow were not run; the gain at ff, 1.62 V, 85 C with low
        poly was 8.6 dB against 12 dB.
      - high
-     - See ``doc/corners.rst``.
-     - ``make crossed``.
+     - The VGA's pair and bank were widened (``doc/failures.rst``): lf_gain is now 13.07 dB at
+       the worst crossing. Every row holds at the ten crossings except the offset loop's phase
+       margin at gain code 0 at ff, 1.62 V, 85 C with low poly, where its gain is below 1;
+       listed in ``signoff/pending``.
+     - ``make crossed``; figures in ``doc/corners.rst``.
    * - 37
      - The preamplifier and splitter were not drawn.
      - high

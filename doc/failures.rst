@@ -142,3 +142,15 @@ Drawn preamplifier narrows the chain
    With the extracted preamplifier in place of its schematic, the boost at ss_hot fell from 8.38 to
    6.97 dB (and to 6.33 dB with the extracted splitter too): about 170 fF of wiring on ``out``
    (110 fF of it to vdd) lowered the pole that the splitter bench prints from 1.19 to 0.90 GHz.
+
+Eye code moved to eq 6
+   With the wider VGA and the drawn blocks, the chain's boost at eq 5 fell to 1 dB at ss_hot, and
+   the eye at the first cut's code (eq 5, gain 4) narrowed to 0.564 UI there. Eye runs at eq 6 and
+   eq 7 gave 126 and 110 mV with 0.671 and 0.705 UI at ss_hot, and 221 and 206 mV with 0.772 and
+   0.804 UI at ff_cold (``signoff sim signoff/agrim.toml eye --at eq_code=6,7``). The recorded code
+   is now eq 6, gain 4.
+
+Offset loop weak at gain code 0 when hot
+   The loop's gain follows the VGA's gain, so at gain code 0 at ff, 1.62 V, 85 C with low poly it
+   falls to -0.45 dB and the loop has no crossover; the offset there is cancelled by only about
+   half. Not fixed; listed in ``signoff/pending``.

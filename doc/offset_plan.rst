@@ -68,9 +68,10 @@ Loop gain and residual
 
 T = A_err · gm_fb · R_split · A_chain, where A_chain is the low-frequency gain from the splitter's
 output to the VGA's output. At tt, A_chain is 1.22 at the eye code, 2.1 at gain 7 and eq 0, and
-0.7 at gain 0 and eq 0. By hand T is about 8 at the eye code; the ``offset_loop`` bench reads
-5.1 (14.1 dB) at the eye code and 2.9 to 7.5 (9.3 to 17.5 dB) over the codes, on the schematic
-at tt.
+0.7 at gain 0 and eq 0 (first cut, before the VGA was widened). By hand T is about 8 at the eye
+code. As built, with the wider VGA and the extracted preamplifier and splitter, the
+``offset_loop`` bench reads 14.8 to 20.5 dB at the eye code (eq 6, gain 4) over the four locked
+corners, 20.2 to 25.1 dB at gain 7 and eq 0, and 6.4 to 11.8 dB at gain 0.
 
 The residual output offset is the raw offset over 1 + T, plus the error amplifier's own offset
 (about 1.6 mV sigma by a 30-sample run of the kit's mismatch, loads included): 23 mV / 6 = 3.8 mV
@@ -81,14 +82,15 @@ Dynamics
 --------
 
 The dominant pole is the sense low-pass near 100 kHz, so the loop is nearly an integrator and
-crosses unity near T · 100 kHz, 0.25 to 0.68 MHz over the codes at tt (0.45 MHz at the eye code).
+crosses unity near T · 100 kHz: 0.13 to 2.1 MHz over the codes and the locked corners, 0.39 to
+1.24 MHz at the eye code.
 That is also the closed-loop high-pass corner of the data path. PRBS7's running disparity spans
 about 14.6 bits, so the baseline wanders by about 2.7 % of the swing at 0.9 MHz, and less at
 these corners. The next pole is at the error amplifier's output (48 kohm on about 120 fF of
 feedback gates, about 28 MHz); the chain's own poles are above 1 GHz. Phase margin by hand: above
 80 degrees at every code.
 
-The loop's time constant is about 350 ns at the eye code. The operating point settles the loop
+The loop's time constant is 130 to 400 ns at the eye code. The operating point settles the loop
 with code 16 in the DAC. The calibration then moves the held code, which changes the chain's
 gain and so the raw output offset by a few percent of the raw offset, about 1 mV; most of that
 remains when the eye window opens 30 ns after ``cal_done``. The eye transient prints the drift of

@@ -25,7 +25,7 @@ The chain is DC-coupled from the preamplifier to the slicer, so a continuous off
 output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
 outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
 of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
-0.25 to 0.68 MHz on the data path (`doc/offset_plan.rst`).
+0.13 to 2.1 MHz on the data path (`doc/offset_plan.rst`).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
@@ -40,7 +40,75 @@ SystemVerilog and runs in ngspice through d_cosim with Icarus.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from `.ci/run` on a clean clone of this revision (the whole `signoff run`
+of `signoff/agrim.toml` and `signoff/agrim_layout.toml`, run on this machine on 2026-12-20). The
+preamplifier and splitter are their extracted layouts (capacitance only) in every bench that holds
+them; every other block is its schematic. Mismatch rows give the worst of 30 fixed-seed samples.
+Nothing comes from the model yet.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| eye height, PRBS7 through the cable, calibrated (mV) | >= 60 | 155.0 | 126.3 | 186.6 | 220.6 |
+| eye width (UI) | >= 0.5 | 0.728 | 0.671 | 0.685 | 0.772 |
+| power (mW) | <= 70 at tt | 40.2 | | | |
+| worst \|S11\|, 10 MHz to 1.5 GHz (dB) | <= -10 | -23.6 | -13.5 | -15.7 | -16.4 |
+| worst \|S11\|, 10 MHz to 1 GHz (dB), stretch | <= -15 | -26.7 | -17.0 | -20.5 | -16.4 |
+| low-frequency gain, gain 7, eq 0 (dB) | >= 12 | 19.6 | 17.5 | 21.1 | 22.3 |
+| boost at 1.5 GHz, eq 7 (dB) | >= 6 | 8.36 | 6.92 | 7.51 | 9.77 |
+| input 1-dB compression at 750 MHz, gain 0 (mVpp) | >= 100 | 193.1 | 199.1 | 166.9 | 191.8 |
+| replica I·R error after trim, worst of 30 (%) | <= 5 | 1.40 | 1.54 | 1.31 | 1.51 |
+| reset release to cal_done (ns) | <= 300 | 149.3 | 149.3 | 149.3 | 149.3 |
+| untrimmed I·R at code 16 (%), printed | | -2.1 | -3.8 | -6.1 | +0.5 |
+| preamplifier loop phase margin (deg) | >= 45 | 72.7 | 75.2 | 74.5 | 71.7 |
+| reference loop gain, largest (dB) | <= -2 | -9.1 | -9.2 | -9.0 | -9.0 |
+| reference Vgs/R loop phase margin (deg) | >= 45 | 69.4 | 72.1 | 71.1 | 66.4 |
+| reference settling after the 1 us, 10 us and 1 ms ramps, worst (us) | <= 1 | 0.33 | 0.48 | 0.58 | 0.21 |
+| output offset at the eye code, 30 samples (mV), own row | -10 to 10 | -2.8 to 5.7 | -3.4 to 6.3 | -2.6 to 5.7 | -2.1 to 5.2 |
+| offset loop phase margin, three codes (deg), own row | >= 45 | 92.8 | 94.2 | 91.1 | 89.9 |
+| preamplifier copy loop phase margin (deg), own row | >= 45 | 65.9 | 68.3 | 67.2 | 65.0 |
+| comparator trip point with kickback (mV), own row | -1 to 1 | 0.5 | 0.5 | 0.5 | 0 |
+| I·R error, reset released 1 us after the ramp (%), own row | <= 5 | 0.94 | 0.86 | 0.69 | 0.57 |
+| worst \|S11\|, 30 samples (dB), own row | <= -10 | | | -14.7 | -15.5 |
+| low-frequency gain, 30 samples (dB), own row | >= 12 | | | 19.8 | 21.6 |
+| 1-dB compression, 30 samples (mVpp), own row | >= 100 | | | 162.5 | 186.0 |
+| preamplifier loop phase margin, 30 samples (deg), own row | >= 45 | | | 73.5 | 71.1 |
+| copy loop phase margin, 30 samples (deg), own row | >= 45 | | | 66.0 | 64.0 |
+| 1-dB compression, trim held from the other temperature end (mVpp), own row | >= 100 | | 166.3 | 200.2 | |
+
+The drawn blocks, from `signoff/agrim_layout.toml` in the same run: zero DRC errors in the kit's
+KLayout deck and in Magic, LVS matched, and the planted layout fault caught.
+
+| drawn block | area (µm²) | wiring (fF) | row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| preamp | 12,534 | 983 | worst \|S11\| to 1.5 GHz (dB) | <= -10 | -24.4 | -13.8 | -16.1 | -16.4 |
+| splitter | 3,159 | 465 | gain at 1.5 GHz, own row (dB) | 0.5 to 4.5 | 2.19 | 1.19 | 1.85 | 3.58 |
+
+The eye runs at eq 6 and gain 4 at every corner, recorded in `benches/eye.sp`. The held trim codes
+are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The offset loop puts a
+high-pass corner of 0.13 to 2.1 MHz on the data path and has 6.4 to 25.1 dB of loop gain over the
+codes and corners; its filtered output moves by at most 0.11 mV across the eye window. The model's
+rows, the logic's sign-off bench and its OpenROAD flow are not built yet, so the verdict of
+`signoff/agrim.toml` is SIGNOFF OPEN; `signoff/agrim_layout.toml` is SIGNOFF PASS. The crossed
+corners are in `doc/corners.rst`.
+
+### Eye at the worst output offsets
+
+`make eye-samples` ran the offset bench's 30 samples at tt and ff_cold, then the eye deck of each
+corner with the mismatch of its three samples of largest output offset (the same draws: the
+preamplifier's offset at the deck's operating point equals the offset bench's to the printed
+digit). Extracted preamplifier and splitter, eye code eq 6, gain 4; run on this revision, with its
+summary step rerun after a fix to where it read the nominal eye.
+
+| corner | sample | output offset (mV) | eye height (mV) | eye width (UI) |
+|---|---|---|---|---|
+| tt | nominal | | 155.0 | 0.728 |
+| tt | 23 | 5.75 | 154.9 | 0.749 |
+| tt | 12 | 3.47 | 151.6 | 0.748 |
+| tt | 26 | 3.45 | 149.0 | 0.723 |
+| ff_cold | nominal | | 220.6 | 0.772 |
+| ff_cold | 23 | 5.17 | 221.1 | 0.779 |
+| ff_cold | 12 | 3.51 | 226.4 | 0.785 |
+| ff_cold | 3 | 3.16 | 209.6 | 0.782 |
 
 ## Ports
 
@@ -76,8 +144,9 @@ listed in `signoff/pending`.
 | `make sweep-untrimmed` | the untrimmed I·R over 0, 27 and 85 C at every corner, locked and crossed |
 | `make pictures` | the layout pictures in `doc/` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test` on a clean clone. The
-make targets beside CI take 15 to 60 minutes on 8 cores; their results are in `doc/corners.rst`.
+CI runs `.ci/run`, which installs what it needs and calls `make test` on a clean clone; it took 55
+minutes on 8 cores for this revision. The make targets beside CI take 15 to 60 minutes on 8 cores;
+their results are in `doc/corners.rst` and above.
 
 ## Limits
 
