@@ -40,8 +40,9 @@ SystemVerilog and runs in ngspice through d_cosim with Icarus.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of this revision (the whole `signoff run`
-of `signoff/agrim.toml` and `signoff/agrim_layout.toml`, run on this machine on 2026-12-20). The
+Every figure below comes from `.ci/run` on a clean clone of the commit before the one that recorded
+them, whose circuits and benches are this revision's (the whole `signoff run` of
+`signoff/agrim.toml` and `signoff/agrim_layout.toml`, run on this machine on 2026-12-20). The
 preamplifier and splitter are their extracted layouts (capacitance only) in every bench that holds
 them; every other block is its schematic. Mismatch rows give the worst of 30 fixed-seed samples.
 Nothing comes from the model yet.
