@@ -21,8 +21,10 @@ all: build
 build: $(GENERATED) $(LAYOUTS)
 
 # drawn blocks, Magic Tcl from the kit's device generators
+# Magic can exit 0 after a script error, so the old layout is removed first and an empty one fails.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	@echo "layout: drawing $@, log in $(@D)/$*.log"
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 	    || { tail -n 40 $*.log; echo "layout: magic failed on $<"; exit 1; }
