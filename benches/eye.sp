@@ -54,7 +54,7 @@ xload outp outn slicer_load
 + v(xdut.xcore.xoffset.sense_p) v(xdut.xcore.xoffset.sense_n) v(xdut.xcore.out) v(xdut.xcore.ref)
 
 .control
-tran 2p 285n 0 10p
+tran 2p 285n 0 20p
 
 * calibration
 meas tran flag_time when v(cal_done)=half_supply rise=1

@@ -10,8 +10,8 @@ set test_name measure
 source [file join $here check.tcl]
 set directory [temporary_folder]
 
-# Run a deck and return the named figures
-proc run {name network analysis names} {
+# Run a deck and return its log; an error line fails unless errors are expected
+proc ngspice_log {name network analysis {errors_expected 0}} {
     global directory
     set deck [file join $directory $name.sp]
     set handle [open $deck w]
@@ -24,9 +24,15 @@ proc run {name network analysis names} {
     if {[catch {exec ngspice -b $deck 2>@1} output]} {
         error "measure test $name: ngspice failed: $output"
     }
-    if {[regexp -line -nocase {^\s*error.*$} $output line]} {
+    if {!$errors_expected && [regexp -line -nocase {^\s*error.*$} $output line]} {
         error "measure test $name: $line"
     }
+    return $output
+}
+
+# Run a deck and return the named figures
+proc run {name network analysis names} {
+    set output [ngspice_log $name $network $analysis]
     set values {}
     foreach figure $names {
         if {![regexp -line "^$figure = (\\S+)\\s*$" $output -> value]} {
@@ -84,6 +90,15 @@ set expected [expr {10 * log10((1 + pow(1.5e9 / $zero, 2)) / (1 + pow(1.5e9 / $p
 lassign [run boost $network [measure::boost line outp outn inner_p inner_n] {boost_db inner_pole_ghz}] boost corner
 check "boost of a known shelf" {abs($boost - $expected) < 0.05} "$boost dB against [format %.3f $expected]"
 check "inner pole at 2 GHz" {abs($corner - 2.0) < 0.05} "$corner GHz"
+
+# boost twice in one deck, the second with its inner pole beyond the sweep: the pole is not
+# found, and the first analysis's figure must not be printed again in its place (each analysis
+# makes a new plot, and a meas vector lives in its plot)
+set analysis [join [list [measure::boost line outp outn inner_p inner_n] \
+    "alter cinner = 1e-30" [measure::boost line outp outn inner_p inner_n]] \n]
+set output [ngspice_log twice $network $analysis 1]
+set corners [regexp -all -inline -line {^inner_pole_ghz = (\S+)\s*$} $output]
+check "failed pole not printed from the analysis before" {[llength $corners] == 2} "[expr {[llength $corners] / 2}] of 2 analyses printed a pole"
 
 # fundamental: 0.2 V at 750 MHz with a 0.05 V third harmonic, output three times the pin
 set network [join {
