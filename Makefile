@@ -35,6 +35,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 pictures:
 	tclsh layout/picture.tcl
 
+# datasheet plots from a sign-off's runs, or from signoff sim --out folders with PLOT_CORNERS=tt
+PLOT_RUNS ?= $(BUILD)/signoff/agrim
+.PHONY: plots
+plots:
+	tclsh scripts/plots.tcl $(if $(PLOT_CORNERS),-corners $(PLOT_CORNERS)) -out doc $(PLOT_RUNS)
+
 # logic for d_cosim
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	@mkdir -p $(@D)
@@ -82,6 +88,16 @@ crossed: build
 	signoff sim $(CROSSED) s11 gain boost p1db loop refloop startup cal offset offset_loop trip --samples 0 \
 	    --corner $(CROSSED_CORNERS) --out $(BUILD)/sweeps/crossed
 	cat $(BUILD)/sweeps/crossed/spec/table.md
+
+# calibration on the trim model over the untrimmed I*R spread, beside CI
+.PHONY: model-calibration
+model-calibration:
+	@mkdir -p $(BUILD)/sweeps/calibration
+	iverilog -g2012 -o $(BUILD)/sweeps/calibration/sweep.vvp benches/calibration_sweep.sv model/agrim_trim_model.sv rtl/cal_sar.sv
+	vvp -n $(BUILD)/sweeps/calibration/sweep.vvp > $(BUILD)/sweeps/calibration/sweep.log
+	grep -v '$$finish called' $(BUILD)/sweeps/calibration/sweep.log > $(BUILD)/sweeps/calibration/table.md
+	cat $(BUILD)/sweeps/calibration/table.md
+	@grep -qx 'failures = 0' $(BUILD)/sweeps/calibration/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -27,12 +27,20 @@ set tag frontend
 source [file join $root scripts core_decks.tcl]
 
 # Input match and stage drops at gain 0, eq 0
+# The |S11| curve goes to s11.txt in the run folder, frequency (Hz) and dB, for the datasheet.
 proc match {code} {
+    global directory
+    set curve [file join $directory s11.txt]
+    file delete $curve
     set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" \
-        "[stage_drops]\n[measure::match]"]
+        "[stage_drops]\n[measure::match $curve]"]
     set output [simulate s11 $text]
     foreach name {replica_v splitter_ir_v ctle_ir_v vga_ir_v s11_max_db s11_1g_max_db s11_1500_db} {
         puts "$name = [figure $output $name]"
+    }
+    if {![file isfile $curve] || [file size $curve] == 0} {
+        puts stderr "frontend: the match deck did not write $curve"
+        exit 1
     }
 }
 

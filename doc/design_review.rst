@@ -345,3 +345,15 @@ covered as the last column says.
      - Magic Tcl scripts from the kit's device generators, with the matching of the plan.
      - ``signoff/agrim_layout.toml``: DRC, LVS, the extracted preamplifier's S11 and the
        splitter's own row; the planted layout fault.
+   * - 38
+     - The cal benches run the search with 200 ps from clock to code pin, but the routed search
+       puts the code at its pins about 2.6 ns after the rising edge at the slow Liberty corner,
+       which leaves the DAC and replica about 7.4 ns before the comparator fires; the replica was
+       sized to settle in 8 ns at ss_hot.
+     - medium
+     - None needed: the replica's R*C is 0.72 ns. The cal bench at ss_hot, in a copy with the code
+       lines held 2.4 ns and 6 ns late inside cal_logic, held the same code (17) and the same I*R
+       error (0.860 %) as without the delay. The flow's constraints hold the code within 4 ns of the
+       edge.
+     - ``flow`` bench (``flow/cal_sar.sdc``, setup slack at the slow corner); the delayed cal runs
+       were made once beside CI, on 2026-12-20.

@@ -7,9 +7,11 @@
 namespace eval measure {}
 
 # Input match: |S11| at line, on a linear grid that lands on 1.0 and 1.5 GHz
-# The 1e-9 floor keeps db() defined for a perfect match.
-proc measure::match {} {
-    return [join {
+# The 1e-9 floor keeps db() defined for a perfect match. Given a file, the curve is also written
+# there as frequency (Hz) and |S11| (dB), one point a line; ngspice's wrdata takes no quoted
+# name, so the path must hold no spaces.
+proc measure::match {{curve ""}} {
+    set lines {
         "ac lin 150 10meg 1.5g"
         "let gamma = 2*v(line) - 1"
         "let s11 = db(mag(gamma) + 1e-9)"
@@ -20,7 +22,14 @@ proc measure::match {} {
         "echo \"s11_max_db = $&s11_max_db\""
         "echo \"s11_1g_max_db = $&s11_1g_max_db\""
         "echo \"s11_1500_db = $&s11_1500_db\""
-    } \n]
+    }
+    if {$curve ne ""} {
+        if {[regexp {\s} $curve]} {
+            error "measure: the curve file '$curve' holds a space"
+        }
+        lappend lines "wrdata $curve s11"
+    }
+    return [join $lines \n]
 }
 
 # Differential gain at 10 MHz from the pin

@@ -61,6 +61,27 @@ check "rising match worst at 1.5 GHz" {abs($worst - [rc_gamma_db 1.5e9]) < 0.01}
 check "rising match worst to 1 GHz" {abs($worst_1g - [rc_gamma_db 1.0e9]) < 0.01} "$worst_1g dB against [format %.3f [rc_gamma_db 1.0e9]]"
 check "band-edge figure" {abs($edge - $worst) < 1e-6} "$edge dB"
 
+# match curve: the same network, written as frequency and dB, 150 points from 10 MHz to 1.5 GHz
+set curve [file join $directory rising_curve.txt]
+run rising_curve "rload line 0 75\ncload line 0 1p" [measure::match $curve] {s11_max_db}
+set points {}
+set handle [open $curve]
+foreach line [split [read $handle] \n] {
+    if {[llength $line] == 2} {
+        lappend points $line
+    }
+}
+close $handle
+check "curve of 150 points" {[llength $points] == 150} "[llength $points] points"
+lassign [lindex $points 0] first_frequency first_db
+lassign [lindex $points 99] middle_frequency middle_db
+lassign [lindex $points end] last_frequency last_db
+check "curve from 10 MHz to 1.5 GHz" {abs($first_frequency - 1e7) < 1 && abs($last_frequency - 1.5e9) < 1} "$first_frequency to $last_frequency Hz"
+check "curve at 1 GHz" {abs($middle_frequency - 1e9) < 1 && abs($middle_db - [rc_gamma_db 1.0e9]) < 0.01} "$middle_db dB at $middle_frequency Hz"
+check "curve at 10 MHz, in frequency order" {abs($first_db - [rc_gamma_db 1e7]) < 0.01} "$first_db dB against [format %.3f [rc_gamma_db 1e7]]"
+check "curve ends on the band-edge figure" {abs($last_db - $edge) < 0.001} "$last_db dB"
+check "curve path with a space fails" {[catch {measure::match "/tmp/a b.txt"}]} "error raised"
+
 # gain: outputs at +1.5 and -1.5 times the pin give 9.54 dB; crossed outputs give the same
 # magnitude, so the sign of the chain is checked by the eye, not here
 set network "rload line 0 75\neplus outp 0 line 0 1.5\neminus outn 0 line 0 -1.5"
