@@ -12,7 +12,7 @@ GENERATED := $(BUILD)/rtl/cal_sar.vvp $(BUILD)/cable/cable.spice $(BUILD)/prbs/p
 LAYOUTS := $(BUILD)/layout/preamp.gds $(BUILD)/layout/splitter.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test unit signoff eye eye-samples clean sweep-untrimmed crossed pictures
+.PHONY: all build test unit signoff eye eye-samples clean sweep-untrimmed crossed pictures model-compression model-eye
 
 # whole chain at typical
 all: build
@@ -98,6 +98,23 @@ model-calibration:
 	grep -v '$$finish called' $(BUILD)/sweeps/calibration/sweep.log > $(BUILD)/sweeps/calibration/table.md
 	cat $(BUILD)/sweeps/calibration/table.md
 	@grep -qx 'failures = 0' $(BUILD)/sweeps/calibration/table.md
+
+# model parameters from the model bench at tt, for the model sweeps
+MODEL_RUN := $(BUILD)/model/run
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model.par
+
+$(MODEL_PARAMETERS): benches/model.tcl scripts/model_fit.tcl scripts/core_decks.tcl $(wildcard cells/*.spice) \
+		model/agrim_afe_model.sv model/agrim_afe_model_tb.sv | build
+	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out $(MODEL_RUN)
+	@test -s $@ || { echo "model: the model bench wrote no $@"; exit 1; }
+
+# compression curve and THD over amplitude on the model at the eye code, beside CI
+model-compression: $(MODEL_PARAMETERS)
+	tclsh scripts/model_sweeps.tcl compression $(MODEL_PARAMETERS) $(BUILD)/model/compression
+
+# eye on the model over every eq code and 0 to 18 dB of cable, beside CI
+model-eye: $(MODEL_PARAMETERS)
+	tclsh scripts/model_sweeps.tcl eye $(MODEL_PARAMETERS) $(BUILD)/model/eye
 
 clean:
 	rm -rf $(BUILD)

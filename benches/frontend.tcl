@@ -62,10 +62,11 @@ proc gains {code settings} {
 
 # Input 1-dB compression at 750 MHz, gain 0, eq 0
 # The fundamental is read over five cycles after four cycles of settling; an earlier window lets
-# the settling of the pin's bias leak into the smallest step. The steps rise until the gain has
-# fallen by 1 dB from the first, 25 mV of EMF apart around the 1-dB inputs met so far (160 to
-# 200 mVpp, an EMF of about twice the input); at ss_cold this reads 166.7 mVpp against 166.9 from
-# steps 15 mV apart, at less than half the run time. Each step also reads the stage swings and the
+# the settling of the pin's bias leak into the smallest step, and the Fourier window is a Hann
+# window for the same reason. The steps rise until the gain has fallen by 1 dB from the first,
+# 20 mV of EMF apart around the 1-dB inputs met so far (an EMF of about twice the input); the
+# 1-dB input is interpolated linearly between two steps, which reads it low, never high, on a
+# loss that grows with the square of the input. Each step also reads the stage swings and the
 # headroom margins; they are printed for the first step at or past the 1-dB input, which has the
 # most swing.
 # A 20 ps step reads the same fundamentals as 10 ps within 0.03 %.
@@ -73,7 +74,7 @@ proc compression {code} {
     set fourier [measure::fundamental 750e6 5.3333e-9 in outp outn]
     set analysis [join [list \
         "set reference = 0" \
-        "foreach level 0.02 0.15 0.175 0.2 0.23 0.27 0.32 0.4 0.5" \
+        "foreach level 0.02 0.1 0.12 0.14 0.16 0.18 0.2 0.23 0.27 0.32 0.4 0.5" \
         "  alter @vport\[sin\] = \[ 0 \$level 750meg \]" \
         "  tran 20p 12n 0 20p" \
         "  let preamp_diff = v(xcore.out) - v(xcore.ref)" \

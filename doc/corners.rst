@@ -207,7 +207,7 @@ of the offset at that code; at the eye code its gain is 9.7 dB there. It stands 
 sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and ss_hot_low_rc (3.1 dB).
 
 Before the VGA was resized for these crossings, lf_gain read 8.98 dB at ff_hot_low_rc, 9.36 dB at
-ss_hot_low_rc, 11.52 dB at sf_hot and 11.59 dB at fs_hot (``doc/failures.rst``).
+ss_hot_low_rc, 11.52 dB at sf_hot and 11.59 dB at fs_hot (Design failures, section VGA and boost).
 
 Headroom at the 1-dB input, from the same runs: the least pFET Vsd of the preamplifier is 0.355 V
 (fs_cold) and the least splitter tail is 0.242 V (ss_cold_low_rc), 8 mV under the 0.25 V that the

@@ -206,7 +206,7 @@ Each was held against the first cut's sign-off run.
 Review of the offset loop plan
 ------------------------------
 
-The offset loop's plan (``doc/offset_plan.rst``) was reviewed before it was built, by a reading
+The offset loop's plan (Output offset correction: plan) was reviewed before it was built, by a reading
 given only the specification and the plan, with small hand-check simulations of the kit's devices.
 
 .. list-table::
@@ -302,7 +302,7 @@ covered as the last column says.
        were copied into five decks.
      - low
      - Both targets built; the bridges are the cell ``cal_logic``.
-     - ``make sweep-untrimmed`` (results in ``doc/corners.rst``).
+     - ``make sweep-untrimmed`` (results in Corners beside CI, section Untrimmed I·R).
    * - 32
      - A clean-clone CI run took 34 minutes against the 30 it aims at.
      - medium
@@ -334,11 +334,11 @@ covered as the last column says.
      - The crossings that the ranges allow were not run; the gain at ff, 1.62 V, 85 C with low
        poly was 8.6 dB against 12 dB.
      - high
-     - The VGA's pair and bank were widened (``doc/failures.rst``): lf_gain is now 13.07 dB at
+     - The VGA's pair and bank were widened (Design failures, section VGA and boost): lf_gain is now 13.07 dB at
        the worst crossing. Every row holds at the ten crossings except the offset loop's phase
        margin at gain code 0 at ff, 1.62 V, 85 C with low poly, where its gain is below 1;
        listed in ``signoff/pending``.
-     - ``make crossed``; figures in ``doc/corners.rst``.
+     - ``make crossed``; figures in Corners beside CI, section Crossed corners.
    * - 37
      - The preamplifier and splitter were not drawn.
      - high

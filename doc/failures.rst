@@ -104,6 +104,15 @@ Compression window too early
    input 2 % high, because the pin's bias was still settling from the start of the tone. The
    1-dB point moved with it. Fix: the window begins after four cycles and holds five.
 
+Compression reference read high through a flat window
+   The fix above was not enough: through a flat window the 20 mV step still read the pin 0.54 dB
+   above an AC run of the same deck at tt, while its output matched the AC run. The reference gain
+   came out low, so every later step looked less compressed, and p1db read 193.1 mVpp at tt and
+   166.9 at ss_cold (clean-clone run of 2026-12-20). Found by the model bench, whose own Fourier
+   reads use a Hann window. Fix: a Hann window over the same five cycles, and steps 20 mV of EMF
+   apart again, since the 1-dB input now lies lower: 157.1 mVpp at tt and 139.1 at ss_cold
+   (single p1db runs, extracted preamplifier and splitter).
+
 Layout
 ------
 

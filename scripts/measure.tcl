@@ -58,11 +58,14 @@ proc measure::boost {pin positive negative inner_positive inner_negative} {
 }
 
 # Fundamental amplitude of the pin and of the differential output after a linearize; the
-# window from start to the end of the run must hold a whole number of cycles
+# window from start to the end of the run must hold a whole number of cycles. The window is a
+# Hann window: the pin's bias still settles after the tone starts, and through a flat window that
+# drift read the 20 mV step of the compression sweep 0.54 dB high at tt.
 proc measure::fundamental {frequency start pin positive negative} {
     return [join [list \
         "let w = 2*pi*$frequency" \
-        "let window = time ge $start" \
+        "let span = vecmax(time) - $start" \
+        "let window = (time ge $start)*(1 - cos(2*pi*(time - $start)/span))/2" \
         "let ci = v($pin)*cos(w*time)*window" \
         "let si = v($pin)*sin(w*time)*window" \
         "let co = (v($positive) - v($negative))*cos(w*time)*window" \

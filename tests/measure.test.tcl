@@ -136,6 +136,21 @@ lassign [run fundamental $network $analysis {amplitude_in amplitude_out}] tone o
 check "fundamental without its harmonic" {abs($tone - 0.2) < 0.002} "$tone V"
 check "fundamental of the output" {abs($output - 0.6) < 0.006} "$output V"
 
+# fundamental: a 20 mV tone on a bias that settles by 30 mV with a 4 ns time constant; the
+# drift must not add to the tone
+set network [join {
+    "rload line 0 75"
+    "vtone tone 0 sin(0 0.02 750meg)"
+    "vdrift in tone exp(0 0.03 0 4n 100n 4n)"
+    "eplus outp 0 in 0 1.5"
+    "eminus outn 0 in 0 -1.5"
+} \n]
+set analysis [join [list "tran 5p 12n 0 5p" "linearize v(in) v(outp) v(outn)" \
+    [measure::fundamental 750e6 5.3333e-9 in outp outn] \
+    "echo \"amplitude_in = \$&amplitude_in\""] \n]
+lassign [run drift $network $analysis {amplitude_in}] tone
+check "fundamental on a settling bias" {abs($tone - 0.02) < 0.0001} "$tone V"
+
 # a deck whose output node is missing must fail
 check "missing node fails" {[catch {run missing "rload line 0 75" [measure::gain line nowhere outn] {gain_db}}]} "error raised"
 

@@ -1,0 +1,497 @@
+# Stage fits for the behavioural model
+#
+# model_fit::read_ac reads an ngspice wrdata file of an AC sweep (frequency, then the real and
+# imaginary part of each node). model_fit::stage fits the ratio of two nodes with a rational
+# function of chosen orders, by Sanathanan-Koerner iteration on the relative error, and returns
+# it as a gain and a cascade of sections, each a real zero (or none) over a real pole or a pole
+# pair. model_fit::one_db_input turns one measured gain compression into the 1-dB input of a
+# tanh stage. Every proc raises an error on a missing, garbled or unfittable input.
+
+namespace eval model_fit {
+    variable pi [expr {acos(-1.0)}]
+    # frequency scale of the fit polynomials, for conditioning
+    variable scale [expr {2.0 * acos(-1.0) * 1e9}]
+    variable iterations 12
+}
+
+# Complex arithmetic on {re im} pairs
+proc model_fit::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc model_fit::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0.0} {
+        error "model_fit: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc model_fit::cabs {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+# Polynomial with real coefficients (lowest power first) at a complex point
+proc model_fit::polyval {coefficients point} {
+    set value {0.0 0.0}
+    foreach coefficient [lreverse $coefficients] {
+        set value [cmul $value $point]
+        lset value 0 [expr {[lindex $value 0] + $coefficient}]
+    }
+    return $value
+}
+
+# Read an AC sweep written by wrdata with real and imaginary columns
+# Returns a dict: frequency (list) and, for each node NAME of a column pair real(node_NAME)
+# imag(node_NAME), NAME (list of {re im}).
+proc model_fit::read_ac {path} {
+    if {![file isfile $path]} {
+        error "model_fit: AC file '$path' not found"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "frequency" || [llength $header] < 3 || [llength $header] % 2 != 1} {
+        error "model_fit: $path has no 'frequency real(...) imag(...)' header"
+    }
+    set names {}
+    foreach {real imaginary} [lrange $header 1 end] {
+        if {![regexp {^real\(node_(\w+)\)$} $real -> name] || $imaginary ne "imag(node_$name)"} {
+            error "model_fit: $path header has '$real $imaginary', not a real and imaginary pair"
+        }
+        lappend names $name
+    }
+
+    set frequencies {}
+    set columns [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        if {[llength $fields] != [llength $header]} {
+            error "model_fit: $path line $number has [llength $fields] columns, expected [llength $header]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "model_fit: $path line $number: '$field' is not a number"
+            }
+        }
+        set frequency [lindex $fields 0]
+        if {[llength $frequencies] && $frequency <= [lindex $frequencies end]} {
+            error "model_fit: $path line $number: frequency does not rise"
+        }
+        lappend frequencies $frequency
+        foreach name $names {real imaginary} [lrange $fields 1 end] {
+            dict lappend columns $name [list $real $imaginary]
+        }
+    }
+    if {[llength $frequencies] < 8} {
+        error "model_fit: $path holds [llength $frequencies] frequencies, too few to fit"
+    }
+    return [dict merge [dict create frequency $frequencies] $columns]
+}
+
+# Ratio of two node columns, point by point
+proc model_fit::ratio {numerators denominators} {
+    set values {}
+    foreach a $numerators b $denominators {
+        lappend values [cdiv $a $b]
+    }
+    return $values
+}
+
+# Solve a small dense system by Gauss-Jordan with partial pivoting
+proc model_fit::solve {matrix vector} {
+    set size [llength $vector]
+    for {set i 0} {$i < $size} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        set diagonal [lindex $matrix $column $column]
+        if {abs($diagonal) < 1e-300} {
+            error "model_fit: singular fit matrix"
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
+            if {$factor == 0.0} continue
+            set reduced {}
+            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
+                lappend reduced [expr {$a - $factor * $b}]
+            }
+            lset matrix $row $reduced
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend solution [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $solution
+}
+
+# Rational fit N(s)/D(s), N of order zeros, D of order poles with D(0) = 1
+# Coefficients are in powers of s/scale. Each point is weighted by 1/|H|, so the fit follows
+# the relative error, close to an error in dB and degrees.
+proc model_fit::rational {frequencies values zeros poles} {
+    variable pi
+    variable scale
+    variable iterations
+    if {$zeros < 0 || $poles < 1 || $zeros > $poles} {
+        error "model_fit: orders $zeros over $poles are not a proper rational function"
+    }
+    set unknowns [expr {$zeros + 1 + $poles}]
+    if {2 * [llength $frequencies] < 2 * $unknowns} {
+        error "model_fit: [llength $frequencies] points are too few for $unknowns coefficients"
+    }
+    set points {}
+    foreach frequency $frequencies value $values {
+        set magnitude [cabs $value]
+        if {$magnitude == 0.0} {
+            error "model_fit: zero response at $frequency Hz"
+        }
+        lappend points [list [list 0.0 [expr {2.0 * $pi * $frequency / $scale}]] $value $magnitude]
+    }
+
+    set denominator [concat 1.0 [lrepeat $poles 0.0]]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        # rows of N(s) - H (D(s) - 1) = H, weighted by 1/|H D_previous|
+        set rows {}
+        set targets {}
+        foreach point $points {
+            lassign $point s value magnitude
+            set weight [expr {1.0 / ($magnitude * [cabs [polyval $denominator $s]])}]
+            set real_row {}
+            set imaginary_row {}
+            set power {1.0 0.0}
+            for {set k 0} {$k <= $zeros} {incr k} {
+                lappend real_row [expr {$weight * [lindex $power 0]}]
+                lappend imaginary_row [expr {$weight * [lindex $power 1]}]
+                set power [cmul $power $s]
+            }
+            set power $s
+            for {set k 1} {$k <= $poles} {incr k} {
+                set term [cmul $value $power]
+                lappend real_row [expr {-$weight * [lindex $term 0]}]
+                lappend imaginary_row [expr {-$weight * [lindex $term 1]}]
+                set power [cmul $power $s]
+            }
+            lappend rows $real_row $imaginary_row
+            lappend targets [expr {$weight * [lindex $value 0]}] [expr {$weight * [lindex $value 1]}]
+        }
+
+        # normal equations, columns scaled to unit norm
+        set norms {}
+        for {set a 0} {$a < $unknowns} {incr a} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $a] ** 2}]
+            }
+            lappend norms [expr {$sum > 0 ? sqrt($sum) : 1.0}]
+        }
+        set normal {}
+        set right {}
+        for {set a 0} {$a < $unknowns} {incr a} {
+            set line {}
+            for {set b 0} {$b < $unknowns} {incr b} {
+                set sum 0.0
+                foreach row $rows {
+                    set sum [expr {$sum + [lindex $row $a] * [lindex $row $b]}]
+                }
+                lappend line [expr {$sum / ([lindex $norms $a] * [lindex $norms $b])}]
+            }
+            lappend normal $line
+            set sum 0.0
+            foreach row $rows target $targets {
+                set sum [expr {$sum + [lindex $row $a] * $target}]
+            }
+            lappend right [expr {$sum / [lindex $norms $a]}]
+        }
+        set solution {}
+        foreach value [solve $normal $right] norm $norms {
+            lappend solution [expr {$value / $norm}]
+        }
+        set numerator [lrange $solution 0 $zeros]
+        set denominator [concat 1.0 [lrange $solution [expr {$zeros + 1}] end]]
+    }
+    return [list $numerator $denominator]
+}
+
+# Roots of a real polynomial (lowest power first), as {re im} pairs, by Durand-Kerner
+# A root whose imaginary part is below 1e-7 of its size is returned as real.
+proc model_fit::roots {coefficients} {
+    while {[llength $coefficients] > 1 && [lindex $coefficients end] == 0.0} {
+        set coefficients [lrange $coefficients 0 end-1]
+    }
+    set order [expr {[llength $coefficients] - 1}]
+    if {$order < 1} {
+        return {}
+    }
+    set lead [lindex $coefficients end]
+    set monic {}
+    foreach coefficient $coefficients {
+        lappend monic [expr {$coefficient / $lead}]
+    }
+    if {$order == 1} {
+        return [list [list [expr {-[lindex $monic 0]}] 0.0]]
+    }
+
+    # start on a circle of the Cauchy bound, off the real axis
+    set radius 1.0
+    foreach coefficient [lrange $monic 0 end-1] {
+        set radius [expr {max($radius, 1.0 + abs($coefficient))}]
+    }
+    set estimates {}
+    for {set k 0} {$k < $order} {incr k} {
+        set angle [expr {2.0 * acos(-1.0) * $k / $order + 0.4}]
+        lappend estimates [list [expr {0.5 * $radius * cos($angle)}] [expr {0.5 * $radius * sin($angle)}]]
+    }
+    for {set iteration 0} {$iteration < 500} {incr iteration} {
+        set largest 0.0
+        for {set k 0} {$k < $order} {incr k} {
+            set point [lindex $estimates $k]
+            set divisor {1.0 0.0}
+            for {set j 0} {$j < $order} {incr j} {
+                if {$j == $k} continue
+                set other [lindex $estimates $j]
+                set divisor [cmul $divisor [list [expr {[lindex $point 0] - [lindex $other 0]}] \
+                                                 [expr {[lindex $point 1] - [lindex $other 1]}]]]
+            }
+            set step [cdiv [polyval $monic $point] $divisor]
+            lset estimates $k [list [expr {[lindex $point 0] - [lindex $step 0]}] \
+                                    [expr {[lindex $point 1] - [lindex $step 1]}]]
+            set largest [expr {max($largest, [cabs $step] / max(1e-30, [cabs $point]))}]
+        }
+        if {$largest < 1e-14} break
+    }
+    set result {}
+    foreach root $estimates {
+        lassign $root re im
+        if {abs($im) < 1e-7 * hypot($re, $im)} {
+            set im 0.0
+        }
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+# Fit one stage: gain and sections
+# Returns a dict: gain (at 0 Hz), sections (list of {zero_hz zero_q pole_hz pole_q}), worst_db
+# and worst_degrees (fit error over the points). A section's numerator is 1 for zero_hz = 0,
+# 1 + s/wz for zero_q = 0, or 1 + s/(zero_q wz) + (s/wz)^2, with wz = 2 pi zero_hz; a negative
+# zero_hz or zero_q puts the zeros in the right half plane. Its denominator is 1 + s/wp for
+# pole_q = 0, or 1 + s/(pole_q wp) + (s/wp)^2.
+proc model_fit::stage {frequencies values zeros poles} {
+    variable scale
+    variable pi
+    lassign [rational $frequencies $values $zeros $poles] numerator denominator
+    set gain [lindex $numerator 0]
+    if {$gain == 0.0} {
+        error "model_fit: the fit has no gain at 0 Hz"
+    }
+    set hertz [expr {$scale / (2.0 * $pi)}]
+
+    # zeros: real, or pairs with a signed Q
+    set real_zeros {}
+    set zero_pairs {}
+    foreach root [roots $numerator] {
+        lassign $root re im
+        if {$im == 0.0} {
+            lappend real_zeros [expr {-$re * $hertz}]
+        } elseif {$im > 0} {
+            set w0 [expr {hypot($re, $im)}]
+            lappend zero_pairs [list [expr {$w0 * $hertz}] [expr {$w0 / (-2.0 * $re)}]]
+        }
+    }
+
+    # poles: left half plane only
+    set real_poles {}
+    set pole_pairs {}
+    foreach root [roots $denominator] {
+        lassign $root re im
+        if {$re >= 0} {
+            error [format "model_fit: the fit put a pole in the right half plane (%.3g%+.3gj GHz)" \
+                       [expr {$re * $hertz / 1e9}] [expr {$im * $hertz / 1e9}]]
+        }
+        if {$im == 0.0} {
+            lappend real_poles [expr {-$re * $hertz}]
+        } elseif {$im > 0} {
+            set w0 [expr {hypot($re, $im)}]
+            lappend pole_pairs [list [expr {$w0 * $hertz}] [expr {$w0 / (-2.0 * $re)}]]
+        }
+    }
+    set real_poles [lsort -real $real_poles]
+    set real_zeros [lsort -real -command [list apply {{a b} {
+        expr {abs($a) < abs($b) ? -1 : (abs($a) > abs($b) ? 1 : 0)}}}] $real_zeros]
+
+    # a zero pair needs a pole pair; two real poles stand in as one with Q under 0.5
+    while {[llength $zero_pairs] > [llength $pole_pairs]} {
+        if {[llength $real_poles] < 2} {
+            error "model_fit: a zero pair is left without two poles"
+        }
+        lassign [lrange $real_poles end-1 end] p1 p2
+        set real_poles [lrange $real_poles 0 end-2]
+        lappend pole_pairs [list [expr {sqrt($p1 * $p2)}] [expr {sqrt($p1 * $p2) / ($p1 + $p2)}]]
+    }
+
+    # sections: each pole pair takes a zero pair, else a real zero; each real pole a real zero
+    set sections {}
+    foreach pair [lsort -real -index 0 $pole_pairs] {
+        set zero {0.0 0.0}
+        if {[llength $zero_pairs]} {
+            set zero [lindex $zero_pairs 0]
+            set zero_pairs [lrange $zero_pairs 1 end]
+        } elseif {[llength $real_zeros]} {
+            set zero [list [lindex $real_zeros 0] 0.0]
+            set real_zeros [lrange $real_zeros 1 end]
+        }
+        lappend sections [concat $zero $pair]
+    }
+    foreach pole $real_poles {
+        set zero {0.0 0.0}
+        if {[llength $real_zeros]} {
+            set zero [list [lindex $real_zeros 0] 0.0]
+            set real_zeros [lrange $real_zeros 1 end]
+        }
+        lappend sections [concat $zero $pole 0.0]
+    }
+    if {[llength $real_zeros]} {
+        error "model_fit: [llength $real_zeros] real zeros are left without a pole"
+    }
+
+    set result [dict create gain $gain sections $sections]
+    lassign [errors $frequencies $values $result] worst_db worst_degrees
+    dict set result worst_db $worst_db
+    dict set result worst_degrees $worst_degrees
+    return $result
+}
+
+# Response of a fitted stage at one frequency, {re im}
+proc model_fit::response {fit frequency} {
+    variable pi
+    set w [expr {2.0 * $pi * $frequency}]
+    set value [list [dict get $fit gain] 0.0]
+    foreach section [dict get $fit sections] {
+        lassign $section zero_hz zero_q pole_hz pole_q
+        set top [factor $w $zero_hz $zero_q]
+        set bottom [factor $w $pole_hz $pole_q]
+        set value [cmul $value [cdiv $top $bottom]]
+    }
+    return $value
+}
+
+# One factor at s = jw: 1, 1 + s/w0, or 1 + s/(q w0) + (s/w0)^2
+proc model_fit::factor {w hertz q} {
+    variable pi
+    if {$hertz == 0.0} {
+        return {1.0 0.0}
+    }
+    set x [expr {$w / (2.0 * $pi * $hertz)}]
+    if {$q == 0.0} {
+        return [list 1.0 $x]
+    }
+    return [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]
+}
+
+# Worst error of a fit in dB and degrees
+proc model_fit::errors {frequencies values fit} {
+    set worst_db 0.0
+    set worst_degrees 0.0
+    foreach frequency $frequencies value $values {
+        set ratio [cdiv [response $fit $frequency] $value]
+        set db [expr {20.0 * log10([cabs $ratio])}]
+        set degrees [expr {atan2([lindex $ratio 1], [lindex $ratio 0]) * 180.0 / acos(-1.0)}]
+        if {abs($db) > abs($worst_db)} {
+            set worst_db $db
+        }
+        if {abs($degrees) > abs($worst_degrees)} {
+            set worst_degrees $degrees
+        }
+    }
+    return [list $worst_db $worst_degrees]
+}
+
+# Peak gain over 0 Hz gain and its frequency, on a log grid from 1 MHz to 20 GHz
+proc model_fit::peaking {fit} {
+    set reference [cabs [response $fit 0.0]]
+    set best 0.0
+    set where 0.0
+    for {set k 0} {$k <= 430} {incr k} {
+        set frequency [expr {1e6 * pow(10.0, $k / 100.0)}]
+        set magnitude [cabs [response $fit $frequency]]
+        if {$magnitude > $best} {
+            set best $magnitude
+            set where $frequency
+        }
+    }
+    return [list [expr {20.0 * log10($best / $reference)}] $where]
+}
+
+# Fundamental gain of x -> tanh(x) for a sine of amplitude u, over its small-signal gain
+proc model_fit::tanh_gain {u} {
+    variable pi
+    if {$u <= 0} {
+        return 1.0
+    }
+    set steps 400
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set theta [expr {$pi * ($k + 0.5) / $steps}]
+        set sum [expr {$sum + tanh($u * sin($theta)) * sin($theta)}]
+    }
+    return [expr {2.0 * $sum / $steps / $u}]
+}
+
+# Amplitude over the tanh scale at which a fundamental gain ratio is reached, by bisection
+proc model_fit::tanh_amplitude {ratio} {
+    if {![string is double -strict $ratio] || $ratio <= 0.0 || $ratio >= 1.0} {
+        error "model_fit: a gain ratio of '$ratio' is no compression"
+    }
+    set low 0.0
+    set high 50.0
+    for {set i 0} {$i < 80} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[tanh_gain $middle] > $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# 1-dB input amplitude of a tanh stage from one step
+# The stage took input amplitude `amplitude` with a fundamental gain `compression_db` below its
+# small-signal gain (a negative number).
+proc model_fit::one_db_input {amplitude compression_db} {
+    foreach value [list $amplitude $compression_db] {
+        if {![string is double -strict $value]} {
+            error "model_fit: '$value' is not a number"
+        }
+    }
+    if {$amplitude <= 0} {
+        error "model_fit: amplitude $amplitude is not positive"
+    }
+    if {$compression_db >= 0} {
+        error "model_fit: a gain change of $compression_db dB is no compression"
+    }
+    set scale [expr {$amplitude / [tanh_amplitude [expr {pow(10.0, $compression_db / 20.0)}]]}]
+    return [expr {$scale * [tanh_amplitude [expr {pow(10.0, -1.0 / 20.0)}]]}]
+}

@@ -1,0 +1,157 @@
+# Model fit tests
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model_fit.tcl]
+
+set test_name model_fit
+source [file join $here check.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+# log grid from 10 MHz to 6 GHz
+proc grid {} {
+    set frequencies {}
+    for {set k 0} {$k < 56} {incr k} {
+        lappend frequencies [expr {1e7 * pow(600.0, $k / 55.0)}]
+    }
+    return $frequencies
+}
+
+# gain * prod(1 + s/wz) / prod(1 + s/wp), plus pole pairs {f0 q}, written out directly
+proc known {frequencies gain zeros poles {pairs {}}} {
+    global pi
+    set values {}
+    foreach frequency $frequencies {
+        set re $gain
+        set im 0.0
+        foreach {kind list} [list zero $zeros pole $poles] {
+            foreach corner $list {
+                set x [expr {$frequency / $corner}]
+                # multiply or divide by (1 + jx)
+                if {$kind eq "zero"} {
+                    lassign [list [expr {$re - $im * $x}] [expr {$im + $re * $x}]] re im
+                } else {
+                    set d [expr {1.0 + $x * $x}]
+                    lassign [list [expr {($re + $im * $x) / $d}] [expr {($im - $re * $x) / $d}]] re im
+                }
+            }
+        }
+        foreach pair $pairs {
+            lassign $pair f0 q
+            set x [expr {$frequency / $f0}]
+            set a [expr {1.0 - $x * $x}]
+            set b [expr {$x / $q}]
+            set d [expr {$a * $a + $b * $b}]
+            lassign [list [expr {($re * $a + $im * $b) / $d}] [expr {($im * $a - $re * $b) / $d}]] re im
+        }
+        lappend values [list $re $im]
+    }
+    return $values
+}
+
+proc near {value target tolerance} {
+    return [expr {abs($value / $target - 1.0) < $tolerance}]
+}
+
+set frequencies [grid]
+
+# zero 0.5 GHz over poles 2 and 8 GHz, gain 2
+set fit [model_fit::stage $frequencies [known $frequencies 2.0 {0.5e9} {2e9 8e9}] 1 2]
+lassign [dict get $fit sections] first second
+check "gain of 2 returned" {[near [dict get $fit gain] 2.0 1e-4]} [dict get $fit gain]
+check "zero at 0.5 GHz with the lower pole" {[near [lindex $first 0] 0.5e9 1e-3] && [near [lindex $first 2] 2e9 1e-3]} $first
+check "second pole at 8 GHz, no zero" {[lindex $second 0] == 0 && [near [lindex $second 2] 8e9 1e-3]} $second
+check "residual under 0.001 dB" {abs([dict get $fit worst_db]) < 1e-3} [dict get $fit worst_db]
+
+# a factor of 2 in the zero is seen as a miss of several dB
+set doubled [known $frequencies 2.0 {1e9} {2e9 8e9}]
+lassign [model_fit::errors $frequencies $doubled $fit] miss
+check "zero off by 2 misses by over 3 dB" {abs($miss) > 3.0} $miss
+set fit_doubled [model_fit::stage $frequencies $doubled 1 2]
+check "zero at 1 GHz read as 1 GHz" {[near [lindex [dict get $fit_doubled sections] 0 0] 1e9 1e-3]}
+
+# zero and pole swapped: a rising shelf and a falling one
+set rising [model_fit::stage $frequencies [known $frequencies 1.0 {0.3e9} {1.2e9}] 1 1]
+set falling [model_fit::stage $frequencies [known $frequencies 1.0 {1.2e9} {0.3e9}] 1 1]
+lassign [lindex [dict get $rising sections] 0] zero - pole
+check "rising shelf: zero 0.3 GHz below pole 1.2 GHz" {[near $zero 0.3e9 1e-3] && [near $pole 1.2e9 1e-3]} "$zero $pole"
+lassign [lindex [dict get $falling sections] 0] zero - pole
+check "falling shelf: zero 1.2 GHz above pole 0.3 GHz" {[near $zero 1.2e9 1e-3] && [near $pole 0.3e9 1e-3]} "$zero $pole"
+
+# peaking: zero 0.8 GHz over a pole pair at 1.7 GHz, Q 1.8, as the equalizer
+set fit [model_fit::stage $frequencies [known $frequencies 0.7 {0.8e9} {} {{1.7e9 1.8}}] 1 2]
+lassign [lindex [dict get $fit sections] 0] zero zero_q pole pole_q
+check "pole pair 1.7 GHz, Q 1.8" {[near $pole 1.7e9 1e-3] && [near $pole_q 1.8 1e-3]} "$pole $pole_q"
+check "peaking zero 0.8 GHz" {[near $zero 0.8e9 1e-3] && $zero_q == 0} $zero
+lassign [model_fit::peaking $fit] peaking where
+check "peak near the pole pair" {$where > 1.4e9 && $where < 1.9e9 && $peaking > 6.0} "$peaking dB at $where Hz"
+
+# zero in the right half plane keeps its sign
+set fit [model_fit::stage $frequencies [known $frequencies -2.4 {-20e9} {4.4e9}] 1 1]
+lassign [lindex [dict get $fit sections] 0] zero - pole
+check "right half plane zero at -20 GHz" {[near $zero -20e9 1e-3] && [near $pole 4.4e9 1e-3]} "$zero $pole"
+check "inverting gain kept" {[near [dict get $fit gain] -2.4 1e-4]}
+
+# a pole in the right half plane fails
+set unstable {}
+foreach frequency $frequencies {
+    set x [expr {$frequency / 2e9}]
+    # 1 / (1 - jx)
+    lappend unstable [list [expr {1.0 / (1.0 + $x * $x)}] [expr {$x / (1.0 + $x * $x)}]]
+}
+check "unstable response fails" {[catch {model_fit::stage $frequencies $unstable 0 1}]}
+check "improper orders fail" {[catch {model_fit::stage $frequencies $unstable 2 1}]}
+
+# roots of (x + 1)(x + 2)(x^2 + 2x + 5)
+set roots [lsort -real -index 0 [model_fit::roots {10.0 19.0 13.0 5.0 1.0}]]
+set reals {}
+set imaginaries {}
+foreach root $roots {
+    lappend reals [format %.6f [lindex $root 0]]
+    lappend imaginaries [format %.6f [expr {abs([lindex $root 1])}]]
+}
+check "quartic roots" {[lsort -real $reals] eq {-2.000000 -1.000000 -1.000000 -1.000000} && [lsort -real $imaginaries] eq {0.000000 0.000000 2.000000 2.000000}} "$reals $imaginaries"
+
+# AC file: a good one, then garbled ones
+set folder [temporary_folder]
+proc write_file {folder name text} {
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+set header " frequency real(node_in) imag(node_in) real(node_out) imag(node_out)\n"
+set rows ""
+foreach frequency [lrange $frequencies 0 9] {
+    append rows [format " %.6e 1.0 0.0 %.6e -0.5\n" $frequency [expr {2.0 + $frequency * 1e-9}]]
+}
+set good [write_file $folder good.txt "$header$rows"]
+set data [model_fit::read_ac $good]
+check "AC file read" {[llength [dict get $data frequency]] == 10 && [lindex [dict get $data out] 0 1] == -0.5}
+check "missing AC file fails" {[catch {model_fit::read_ac [file join $folder none.txt]}]}
+check "file without header fails" {[catch {model_fit::read_ac [write_file $folder bare.txt $rows]}]}
+check "nan fails" {[catch {model_fit::read_ac [write_file $folder nan.txt "$header[string map {-0.5 nan} $rows]"]}]}
+check "short line fails" {[catch {model_fit::read_ac [write_file $folder short.txt "$header$rows 1e10 1.0 0.0 2.0\n"]}]}
+check "word in a field fails" {[catch {model_fit::read_ac [write_file $folder word.txt "$header[string map {-0.5 x} $rows]"]}]}
+check "falling frequency fails" {[catch {model_fit::read_ac [write_file $folder falling.txt "$header$rows 1e6 1.0 0.0 2.0 0.0\n"]}]}
+check "too few points fail" {[catch {model_fit::read_ac [write_file $folder few.txt "$header[lindex [split $rows \n] 0]\n"]}]}
+check "unpaired header fails" {[catch {model_fit::read_ac [write_file $folder pair.txt " frequency real(node_in) imag(node_out)\n"]}]}
+file delete -force $folder
+
+# tanh compression
+check "tanh gain 1 - u^2/4 when small" {abs([model_fit::tanh_gain 0.1] - (1.0 - 0.0025)) < 2e-5} [model_fit::tanh_gain 0.1]
+set scale 0.1
+foreach amplitude {0.05 0.1 0.2} {
+    set change [expr {20.0 * log10([model_fit::tanh_gain [expr {$amplitude / $scale}]])}]
+    set one_db [model_fit::one_db_input $amplitude $change]
+    check "1-dB input from a step at $amplitude V" {[near $one_db [expr {0.712697 * $scale}] 1e-4]} $one_db
+}
+set one_db [model_fit::one_db_input 0.2 [expr {20.0 * log10([model_fit::tanh_gain 1.0])}]]
+check "twice the amplitude, same compression, twice the 1-dB input" {[near $one_db [expr {2.0 * 0.712697 * $scale}] 1e-4]} $one_db
+set check_db [expr {20.0 * log10([model_fit::tanh_gain [expr {$one_db / (2.0 * $scale)}]])}]
+check "fundamental 1 dB down at the 1-dB input" {abs($check_db + 1.0) < 1e-3} $check_db
+check "expansion fails" {[catch {model_fit::one_db_input 0.1 0.2}]}
+check "garbled amplitude fails" {[catch {model_fit::one_db_input x -0.5}]}
+check "zero amplitude fails" {[catch {model_fit::one_db_input 0 -0.5}]}
+
+finish

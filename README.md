@@ -25,7 +25,7 @@ The chain is DC-coupled from the preamplifier to the slicer, so a continuous off
 output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
 outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
 of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
-0.13 to 2.1 MHz on the data path (`doc/offset_plan.rst`).
+0.13 to 2.1 MHz on the data path (Output offset correction: plan).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
@@ -90,7 +90,7 @@ high-pass corner of 0.13 to 2.1 MHz on the data path and has 6.4 to 25.1 dB of l
 codes and corners; its filtered output moves by at most 0.11 mV across the eye window. The model's
 rows, the logic's sign-off bench and its OpenROAD flow are not built yet, so the verdict of
 `signoff/agrim.toml` is SIGNOFF OPEN; `signoff/agrim_layout.toml` is SIGNOFF PASS. The crossed
-corners are in `doc/corners.rst`.
+corners are in Corners beside CI, section Crossed corners.
 
 ### Eye at the worst output offsets
 
@@ -144,10 +144,12 @@ listed in `signoff/pending`.
 | `make crossed` | each block's short benches at the ten crossed corners of `sweeps/crossed.toml` |
 | `make sweep-untrimmed` | the untrimmed I·R over 0, 27 and 85 C at every corner, locked and crossed |
 | `make pictures` | the layout pictures in `doc/` |
+| `make model-compression` | the model's gain at 752 MHz and THD at 100 MHz over input amplitude, at the eye code, from the model bench's fit at tt |
+| `make model-eye` | the eye on the model at every eq code through 0 to 18 dB of cable at 1.5 GHz, from the model bench's fit at tt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test` on a clean clone; it took 55
 minutes on 8 cores for this revision. The make targets beside CI take 15 to 60 minutes on 8 cores;
-their results are in `doc/corners.rst` and above.
+their results are in Corners beside CI and above.
 
 ## Limits
 
@@ -166,6 +168,7 @@ their results are in `doc/corners.rst` and above.
 | `cells/` | one subcircuit a file: `preamp`, `splitter`, `ctle`, `coil`, `vga`, `offset_loop`, `bias_ref`, `idac`, `comparator`, `cal_logic` (the search through d_cosim), `afe_core` (all analog blocks) and the top `agrim_afe` |
 | `layout/` | Magic Tcl scripts that draw the preamplifier and the splitter, and the picture script |
 | `rtl/` | `cal_sar`, the calibration search, and its co-simulation wrapper |
+| `model/` | real-number SystemVerilog models: the signal path (`agrim_afe_model`) with its testbench |
 | `cable/` | the cable model generator and its parameter file |
 | `benches/` | ngspice decks, the Tcl command benches for match, gain, boost, compression, mismatch and drift, and the eye-samples driver |
 | `scripts/` | PRBS7 source generator, eye measurement, compression point, sample selection |
