@@ -41,6 +41,13 @@ PLOT_RUNS ?= $(BUILD)/signoff/agrim
 plots:
 	tclsh scripts/plots.tcl $(if $(PLOT_CORNERS),-corners $(PLOT_CORNERS)) -out doc $(PLOT_RUNS)
 
+# results tables of the datasheet and the README, from the last whole signoff run in build/
+RUN ?= the last whole signoff run in build/signoff
+.PHONY: results
+results:
+	tclsh scripts/results.tcl -rst doc/results.rst -markdown README.md -run "$(RUN)" \
+	    signoff/agrim.toml $(BUILD)/signoff/agrim signoff/agrim_layout.toml $(BUILD)/signoff/agrim_layout
+
 # logic for d_cosim
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	@mkdir -p $(@D)
