@@ -26,14 +26,19 @@ set vdd $env(SIGNOFF_VDD)
 set tag frontend
 source [file join $root scripts core_decks.tcl]
 
-# Input match and stage drops at gain 0, eq 0
+# Input match and stage drops at gain 0, eq 0, then the low-frequency gain at each {gain eq}
+# setting, in one deck
 # The |S11| curve goes to s11.txt in the run folder, frequency (Hz) and dB, for the datasheet.
-proc match {code} {
+proc match_and_gains {code settings} {
     global directory
     set curve [file join $directory s11.txt]
     file delete $curve
-    set text [core_deck "input match" $code 0 0 "vport port 0 dc 0 ac 1" \
-        "[stage_drops]\n[measure::match $curve]"]
+    set lines [list [stage_drops] [measure::match $curve]]
+    foreach setting $settings {
+        lassign $setting gain eq
+        lappend lines [code_alters gain $gain 3] [code_alters eq $eq 3] [measure::gain in outp outn]
+    }
+    set text [core_deck "input match and gain" $code 0 0 "vport port 0 dc 0 ac 1" [join $lines \n]]
     set output [simulate s11 $text]
     foreach name {replica_v splitter_ir_v ctle_ir_v vga_ir_v s11_max_db s11_1g_max_db s11_1500_db} {
         puts "$name = [figure $output $name]"
@@ -42,6 +47,12 @@ proc match {code} {
         puts stderr "frontend: the match deck did not write $curve"
         exit 1
     }
+    set values [figures $output gain_db]
+    if {[llength $values] != [llength $settings]} {
+        puts stderr "frontend: the gain deck gave [llength $values] of [llength $settings] gains"
+        exit 1
+    }
+    return $values
 }
 
 # Low-frequency gain at each {gain eq} setting, in one deck
@@ -151,7 +162,7 @@ puts "held_code = $code"
 
 switch $bench {
     s11 {
-        match $code
+        match_and_gains $code {}
     }
     gain {
         # every gain code, no equalization
@@ -186,9 +197,8 @@ switch $bench {
         compression $code
     }
     mismatch {
-        # one sample: match, then gain at the row's code and at the eye code
-        match $code
-        lassign [gains $code {{7 0} {4 6}}] row_gain eye_gain
+        # one sample: match, then gain at the row's code and at the eye code, in one deck
+        lassign [match_and_gains $code {{7 0} {4 6}}] row_gain eye_gain
         puts "lf_gain_db = $row_gain"
         puts "eye_code_gain_db = $eye_gain"
     }

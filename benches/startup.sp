@@ -1,9 +1,9 @@
 startup bench: supply ramps from 0 V, then a calibration released 1 us after the 10 us ramp
-* Three references start from their own supply ramps: 10 us (it also feeds the DAC, comparator and
-* logic for the calibration that follows), 1 us, and 1 ms (a start-up branch that turns off too early
-* fails on the slow one). settle_us is printed for each ramp: the time after the ramp's end until
-* the reference current stays within 1% of its final value. A reference that has not started also
-* sits still, so one under 10 uA is judged as never settled. From the schematic.
+* Two references start from their own supply ramps: 10 us (it also feeds the DAC, comparator and
+* logic for the calibration that follows) and 1 us; the 1 ms ramp is the bench startup_slow.
+* settle_us is printed for each ramp: the time after the ramp's end until the reference current
+* stays within 1% of its final value. A reference that has not started also sits still, so one
+* under 10 uA is judged as never settled. From the schematic.
 
 .model cal_sar_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=200p)
 .csparam supply={vdd}
@@ -13,8 +13,6 @@ vmain vdd 0 pwl(0 0 10u {vdd})
 vsense_main vdd vdd_main 0
 vfast vdd_fast 0 pwl(0 0 1u {vdd})
 vsense_fast vdd_fast vdd_fast_ref 0
-vslow vdd_slow 0 pwl(0 0 1m {vdd})
-vsense_slow vdd_slow vdd_slow_ref 0
 
 * 10 us ramp: reference, DAC, comparator and logic
 xref vbp vbu vdd_main 0 bias_ref
@@ -22,11 +20,9 @@ xdac code0 code1 code2 code3 code4 half vbp vbn replica vdd 0 idac
 xcomparator replica vref comparator_clock decision vdd 0 comparator
 xlogic clk_cal rst_n decision code0 code1 code2 code3 code4 half cal_done comparator_clock cal_logic
 
-* 1 us and 1 ms ramps: reference and DAC at code 16
+* 1 us ramp: reference and DAC at code 16
 xref_fast vbp_fast vbu_fast vdd_fast_ref 0 bias_ref
 xdac_fast 0 0 0 0 vdd_fast 0 vbp_fast vbn_fast replica_fast vdd_fast 0 idac
-xref_slow vbp_slow vbu_slow vdd_slow_ref 0 bias_ref
-xdac_slow 0 0 0 0 vdd_slow 0 vbp_slow vbn_slow replica_slow vdd_slow 0 idac
 
 * vref: 0.900 V through 1 kohm, decoupled on chip
 vref_source vref_bench 0 0.9
@@ -35,8 +31,7 @@ xcd1 vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd2 vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * clock and reset, 50 ohm and 100 ps edges; reset released 1 us after the ramp
-* The clock runs for 16 cycles from just before the release: the search needs ten, and a clock
-* that ran through the whole 1 ms transient would cost 60,000 cycles of time steps.
+* The clock runs for 16 cycles from just before the release: the search needs ten.
 vclock clock_source 0 pwl(0 0
 + 10990n 0 10990.1n {vdd} 11000n {vdd} 11000.1n 0
 + 11010n 0 11010.1n {vdd} 11020n {vdd} 11020.1n 0
@@ -74,10 +69,11 @@ cw_clock comparator_clock 0 8f
 cw_decision decision 0 8f
 
 .control
-save v(vdd) v(replica) i(vsense_main) i(vsense_fast) i(vsense_slow) v(code0) v(code1) v(code2) v(code3)
+save v(vdd) v(replica) i(vsense_main) i(vsense_fast) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(half) v(cal_done)
-* one transient for all three ramps: a second one would restart the co-simulated logic
-tran 1n 1.2m 0 200n
+* Time points at most 20 ns apart: settle_us is read at the time points, and at 200 ns the print
+* from 1.62 V read 0.31 us where a 25 ns grid read 0.44 us (tt).
+tran 1n 11.3u 0 20n
 
 * 10 us ramp, final value just before the release
 let iref = i(vsense_main)
@@ -113,20 +109,6 @@ let i_final_ua = abs(i_final)*1e6
 echo "settle_us = $&settle"
 echo "settle_fast_ramp_us = $&settle"
 echo "iref_fast_ua = $&i_final_ua"
-
-* 1 ms ramp
-let iref = i(vsense_slow)
-meas tran i_final avg iref from=1.15m to=1.2m
-let running = abs(i_final) gt 10e-6
-let err = running*abs(iref - i_final)/abs(i_final) + (1 - running)
-let window_end = 1.2m + (1 - running)*1u
-let late_miss = (time ge 1m) * (time lt window_end) * (err gt 0.01) * time
-let t_last = vecmax(late_miss)
-let settle = (t_last gt 1m) * (t_last - 1m) * 1e6
-let i_final_ua = abs(i_final)*1e6
-echo "settle_us = $&settle"
-echo "settle_slow_ramp_us = $&settle"
-echo "iref_slow_ua = $&i_final_ua"
 
 * calibration after the 10 us ramp
 meas tran v_held avg v(replica) from=11.2u to=11.25u

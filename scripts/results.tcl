@@ -32,7 +32,8 @@ namespace eval results {
         preamp_stability "preamplifier loop phase margin (deg)" 1 extracted
         reference_stability "reference loop gain, largest (dB)" 2 schematic
         bias_loop_stability "reference Vgs/R loop phase margin (deg)" 1 schematic
-        reference_startup "reference settling after the 1 us, 10 us and 1 ms ramps (us)" 2 schematic
+        reference_startup "reference settling after the 1 us and 10 us ramps (us)" 2 schematic
+        reference_startup_slow "reference settling after a 1 ms ramp (us), own row" 2 schematic
         model_agreement "\\|model - transistors\\| at 1.5 GHz, eye code and eq 7 (dB)" 3 model
         thd "THD, 100 mVpp at 100 MHz, gain 0, eq 0 (%), stretch" 2 model
         logic_bench "logic bench, failed checks" 0 logic
