@@ -99,6 +99,13 @@ Second transient restarts the logic
    Fix: one 1.2 ms transient for all three ramps, with the calibration clock as a 16-cycle PWL
    burst around the reset release, so that the long ramp costs no clock edges.
 
+Settling read on a coarse grid
+   The startup bench reads settle_us at the transient's time points, which were up to 200 ns
+   apart so that the 1 ms ramp stayed affordable. On a 25 ns grid the print from 1.62 V at tt
+   read 0.44 us where the 200 ns points read 0.31 us. Fix: the 1 ms ramp is a bench of its own
+   (startup_slow, with its own row at the same limit), and the 1 us and 10 us ramps run on time
+   points at most 20 ns apart.
+
 Compression window too early
    A Fourier window that began after three cycles of the 750 MHz tone read the smallest step's
    input 2 % high, because the pin's bias was still settling from the start of the tone. The
