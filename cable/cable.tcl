@@ -8,6 +8,8 @@
 # bridged-T sections whose poles are log-spaced, so both ports stay at the line impedance
 # and the network is minimum phase with no flat delay.
 
+source [file join [file dirname [file normalize [info script]]] .. scripts linear.tcl]
+
 namespace eval cable {
     variable required {
         impedance delay capacitance conductor_resistance shield_resistance
@@ -122,37 +124,8 @@ proc cable::log_spaced {low high count} {
 }
 
 proc cable::solve_linear {matrix vector} {
-    set size [llength $vector]
-    for {set i 0} {$i < $size} {incr i} {
-        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-        set diagonal [lindex $matrix $column $column]
-        if {$diagonal == 0.0} {
-            error "cable: singular fit matrix"
-        }
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
-            set reduced {}
-            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
-                lappend reduced [expr {$a - $factor * $b}]
-            }
-            lset matrix $row $reduced
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend solution [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    if {[catch {linear::solve $matrix $vector} solution]} {
+        error "cable: $solution in the fit"
     }
     return $solution
 }

@@ -71,8 +71,13 @@ Crossed corners
 
 Each block's short benches ran once at the ten crossings below, from ``make crossed``
 (``signoff sim sweeps/crossed.toml s11 gain boost p1db loop refloop startup cal offset offset_loop
-trip --samples 0``, nominal devices, on the revision that CI signs off). The mismatch rows
-(``ir_error``, ``output_offset`` and the signal path's) and the eye are not run at the crossings.
+trip --samples 0``, nominal devices) on 2026-12-20, with the circuits of this revision. Since
+then the compression bench reads its Fourier sums through a Hann window (Design failures, section
+Benches), so the p1db row was run again at the ten crossings (``signoff sim sweeps/crossed.toml
+p1db``); its figures below are from that run. The startup bench has since been split in two
+(``startup`` and ``startup_slow``); its figures below are from the one bench before the split. The
+mismatch rows (``ir_error``, ``output_offset`` and the signal path's) and the eye are not run at
+the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +155,9 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - 9.06
    * - p1db (mVpp)
      - at least 100
-     - 149.9
+     - 122.0
      - ff_cold_high_rc
-     - 232.1
+     - 192.8
    * - preamp_stability (deg)
      - at least 45
      - 69.6
@@ -209,6 +214,7 @@ sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and ss_hot_low_rc (3.1 dB).
 Before the VGA was resized for these crossings, lf_gain read 8.98 dB at ff_hot_low_rc, 9.36 dB at
 ss_hot_low_rc, 11.52 dB at sf_hot and 11.59 dB at fs_hot (Design failures, section VGA and boost).
 
-Headroom at the 1-dB input, from the same runs: the least pFET Vsd of the preamplifier is 0.355 V
-(fs_cold) and the least splitter tail is 0.242 V (ss_cold_low_rc), 8 mV under the 0.25 V that the
-plan budgets; the compression row itself holds there at 199.7 mVpp.
+Headroom at the 1-dB input, from the p1db run again at the crossings: the least pFET Vsd of the
+preamplifier is 0.357 V (fs_cold) and the least splitter tail is 0.258 V (ss_cold_low_rc and
+sf_cold), over the 0.25 V that the plan budgets. Read through the earlier flat window, the 1-dB
+inputs were higher and the tail fell to 0.242 V at ss_cold_low_rc.

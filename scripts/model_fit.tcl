@@ -7,6 +7,8 @@
 # pair. model_fit::one_db_input turns one measured gain compression into the 1-dB input of a
 # tanh stage. Every proc raises an error on a missing, garbled or unfittable input.
 
+source [file join [file dirname [file normalize [info script]]] linear.tcl]
+
 namespace eval model_fit {
     variable pi [expr {acos(-1.0)}]
     # frequency scale of the fit polynomials, for conditioning
@@ -109,40 +111,10 @@ proc model_fit::ratio {numerators denominators} {
     return $values
 }
 
-# Solve a small dense system by Gauss-Jordan with partial pivoting
+# Solve a small dense system
 proc model_fit::solve {matrix vector} {
-    set size [llength $vector]
-    for {set i 0} {$i < $size} {incr i} {
-        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
-    }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row $column} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-        set diagonal [lindex $matrix $column $column]
-        if {abs($diagonal) < 1e-300} {
-            error "model_fit: singular fit matrix"
-        }
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
-            if {$factor == 0.0} continue
-            set reduced {}
-            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
-                lappend reduced [expr {$a - $factor * $b}]
-            }
-            lset matrix $row $reduced
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $size} {incr i} {
-        lappend solution [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    if {[catch {linear::solve $matrix $vector} solution]} {
+        error "model_fit: $solution in the fit"
     }
     return $solution
 }
