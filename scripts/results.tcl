@@ -144,9 +144,12 @@ proc results::read_values {path} {
 }
 
 # Worst figure of one row at one corner, as text
+# ngspice prints a zero product of a negative number as -0, which is written as 0.
 proc results::worst {row numbers decimals} {
     set low [tcl::mathfunc::min {*}$numbers]
     set high [tcl::mathfunc::max {*}$numbers]
+    if {$low == 0} { set low 0.0 }
+    if {$high == 0} { set high 0.0 }
     set has_min [dict exists $row min]
     set has_max [dict exists $row max]
     if {$has_min && !$has_max} {

@@ -94,6 +94,11 @@ lassign [run s11_before $worse_before] status markdown
 set value [lindex [cells $markdown {worst \|S11\|, 10 MHz to 1.5 GHz (dB)}] 3]
 check "greatest S11 when it comes first" {$value eq "-11.00"} $value
 
+# a zero printed as -0
+lassign [run negative_zero [string map {"logic_bench,tt,0," "logic_bench,tt,-0,"} $good]] status markdown
+set value [lindex [cells $markdown "logic bench, failed checks"] 2]
+check "negative zero written as 0" {$value eq "0"} $value
+
 # failures
 lassign [run missing [string map {"eye_height,ff_cold,220.6,mV,schematic\n" ""} $good]] status message
 check "a corner without a value fails" {$status == 1 && [string match "*no value at ff_cold*" $message]} $message
