@@ -237,8 +237,7 @@ proc results::restructured {lines run} {
     foreach line [list $header {*}$lines] {
         set first 1
         foreach cell $line {
-            # the Markdown escape of | is not wanted here
-            set cell [string map {\\| |} $cell]
+            # \| is an escaped bar in both languages; a bare |S11| would be a substitution here
             if {$cell eq ""} { set cell "\\-" }
             append text [expr {$first ? "   * - " : "     - "}] $cell "\n"
             set first 0
