@@ -31,8 +31,9 @@ The chain is DC-coupled from the preamplifier to the slicer. The offset loop low
 ``outp - outn`` at about 100 kHz and steers a 0.4 mA tail between the splitter's loads, which puts
 a high-pass corner of 0.13 to 2.1 MHz on the data path. The preamplifier runs from the untrimmed
 bias ``vbu``, so its input level does not move with the trim code. The calibration search is
-synthesisable SystemVerilog (``cal_sar``); in every simulation here it runs as RTL in Icarus
-through ngspice's d_cosim, and it has not yet been synthesised or laid out.
+synthesisable SystemVerilog (``cal_sar``); in every simulation of the chain it runs as RTL in
+Icarus through ngspice's d_cosim, and the stock OpenROAD flow places and routes it alone on
+sky130_fd_sc_hd with positive setup and hold slack at its slow and fast corners.
 
 Ports
 -----
@@ -151,7 +152,7 @@ You bring the IP up in this order:
      - offset loop bench, extracted preamplifier and splitter
 
 The trim is not repeated as the temperature changes. With the code held from one end of 0 to
-85 C, the 1-dB input at the other end is 166.3 mVpp or more at the slow corners (the drift row
+85 C, the 1-dB input at the other end is 138.8 mVpp or more at the slow corners (the drift row
 below). To calibrate again, pull ``rst_n`` low and release it. The code returns to 16 while
 ``rst_n`` is low, so the output level and gain move until ``cal_done`` rises again.
 
@@ -279,356 +280,79 @@ and at the eye code the chain reaches its 1-dB point at 72.5 mVpp at the pin on 
 Results
 -------
 
-Every figure in this section is taken from the results of the project overview
-(*agrim-frontend*, section *Results*). They come from the clean-clone sign-off run of 2026-12-20
-(``signoff run`` of the front end's and the drawn blocks' configurations), and are replaced after
-each whole sign-off run. In that run the preamplifier and the splitter are their extracted layouts
-(capacitance only) in every bench that holds them, and every other block is its schematic. The
-source column says which blocks are extracted. Mismatch rows give the worst of 30 fixed-seed
-samples. Nothing comes from the model yet.
+Every figure in the table comes from the clean-clone sign-off run of commit 7c77e79 on
+2026-12-20 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
+PASS, every planted fault caught). ``make results`` writes it from that run's values, and the
+project overview (*agrim-frontend*, section *Results*) holds the same table. Each cell is the worst
+figure at that corner: the least for a lower limit, the greatest for an upper one, and the range
+for a two-sided row or one with no limit. The source column says what was simulated: in the
+chain's benches the preamplifier and splitter are their extracted layouts (capacitance only) and
+every other block is its schematic; the model rows come from the real-number model fitted at each
+corner to that corner's transistor runs; the logic rows from the RTL in Icarus; the flow rows from
+the routed netlist of the stock OpenROAD flow, timed at the slow and fast Liberty corners with a 5 %
+derate. Mismatch rows give the worst of 30 fixed-seed samples and run at the corners that the
+sign-off configuration names for them (compression over mismatch at ss_cold alone, the corner of
+least 1-dB input); the drift row calibrates at one end of 0 to 85 C and runs at the other, at the
+slow corners. An empty cell is a corner that the row is not run at. Stretch rows gate nothing.
 
-Since that run, the eye bench's largest time step went from 10 ps to 20 ps and the compression
-bench's steps from about 15 mV to 25 mV of source EMF apart, and the compression row over
-mismatch is now run at ss_cold alone. The eye and compression figures below come from the benches
-before that change. At tt the benches of this revision give an eye of 155.2 mV and 0.726 UI
-against 155.0 mV and 0.728 UI, and a 1-dB input of 192.8 mVpp against 193.1 mVpp (the curves
-below); the other corners have not been rerun.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - source
-     - bench
-   * - eye height, PRBS7 through the cable, calibrated (mV)
-     - >= 60
-     - 155.0
-     - 126.3
-     - 186.6
-     - 220.6
-     - extracted preamplifier and splitter
-     - eye
-   * - eye width (UI)
-     - >= 0.5
-     - 0.728
-     - 0.671
-     - 0.685
-     - 0.772
-     - extracted preamplifier and splitter
-     - eye
-   * - power (mW)
-     - <= 70, at tt
-     - 40.2
-     - not judged
-     - not judged
-     - not judged
-     - extracted preamplifier and splitter
-     - eye
-   * - worst \|S11\|, 10 MHz to 1.5 GHz (dB)
-     - <= -10
-     - -23.6
-     - -13.5
-     - -15.7
-     - -16.4
-     - extracted preamplifier and splitter
-     - s11
-   * - worst \|S11\|, 10 MHz to 1 GHz (dB), stretch
-     - <= -15
-     - -26.7
-     - -17.0
-     - -20.5
-     - -16.4
-     - extracted preamplifier and splitter
-     - s11
-   * - low-frequency gain, gain 7, eq 0 (dB)
-     - >= 12
-     - 19.6
-     - 17.5
-     - 21.1
-     - 22.3
-     - extracted preamplifier and splitter
-     - gain
-   * - boost at 1.5 GHz, eq 7 (dB)
-     - >= 6
-     - 8.36
-     - 6.92
-     - 7.51
-     - 9.77
-     - extracted preamplifier and splitter
-     - boost
-   * - input 1-dB compression at 750 MHz, gain 0 (mVpp)
-     - >= 100
-     - 193.1
-     - 199.1
-     - 166.9
-     - 191.8
-     - extracted preamplifier and splitter
-     - p1db
-   * - replica I·R error after trim, worst of 30 (%)
-     - <= 5
-     - 1.40
-     - 1.54
-     - 1.31
-     - 1.51
-     - schematic
-     - cal
-   * - reset release to cal_done (ns)
-     - <= 300
-     - 149.3
-     - 149.3
-     - 149.3
-     - 149.3
-     - schematic
-     - cal
-   * - untrimmed I·R at code 16 (%), printed
-     - none
-     - -2.1
-     - -3.8
-     - -6.1
-     - +0.5
-     - schematic
-     - cal
-   * - preamplifier loop phase margin (deg)
-     - >= 45
-     - 72.7
-     - 75.2
-     - 74.5
-     - 71.7
-     - extracted preamplifier and splitter
-     - loop
-   * - reference loop gain, largest (dB)
-     - <= -2
-     - -9.1
-     - -9.2
-     - -9.0
-     - -9.0
-     - schematic
-     - refloop
-   * - reference Vgs/R loop phase margin (deg)
-     - >= 45
-     - 69.4
-     - 72.1
-     - 71.1
-     - 66.4
-     - schematic
-     - refloop
-   * - reference settling after 1 µs, 10 µs and 1 ms ramps, worst (µs)
-     - <= 1
-     - 0.33
-     - 0.48
-     - 0.58
-     - 0.21
-     - schematic
-     - startup
-   * - output offset at the eye code, 30 samples (mV)
-     - -10 to 10
-     - -2.8 to 5.7
-     - -3.4 to 6.3
-     - -2.6 to 5.7
-     - -2.1 to 5.2
-     - extracted preamplifier and splitter
-     - offset
-   * - offset loop phase margin, three codes (deg)
-     - >= 45
-     - 92.8
-     - 94.2
-     - 91.1
-     - 89.9
-     - extracted preamplifier and splitter
-     - offset_loop
-   * - preamplifier copy loop phase margin (deg)
-     - >= 45
-     - 65.9
-     - 68.3
-     - 67.2
-     - 65.0
-     - extracted preamplifier and splitter
-     - loop
-   * - comparator trip point with kickback (mV)
-     - -1 to 1
-     - 0.5
-     - 0.5
-     - 0.5
-     - 0
-     - schematic
-     - trip
-   * - I·R error, reset released 1 µs after the ramp (%)
-     - <= 5
-     - 0.94
-     - 0.86
-     - 0.69
-     - 0.57
-     - schematic
-     - startup
-   * - worst \|S11\|, 30 samples (dB)
-     - <= -10
-     - not run
-     - not run
-     - -14.7
-     - -15.5
-     - extracted preamplifier and splitter
-     - mismatch
-   * - low-frequency gain, 30 samples (dB)
-     - >= 12
-     - not run
-     - not run
-     - 19.8
-     - 21.6
-     - extracted preamplifier and splitter
-     - mismatch
-   * - 1-dB compression, 30 samples (mVpp)
-     - >= 100
-     - not run
-     - not run
-     - 162.5
-     - 186.0, no longer run
-     - extracted preamplifier and splitter
-     - mismatch_p1db
-   * - preamplifier loop phase margin, 30 samples (deg)
-     - >= 45
-     - not run
-     - not run
-     - 73.5
-     - 71.1
-     - extracted preamplifier and splitter
-     - loop
-   * - copy loop phase margin, 30 samples (deg)
-     - >= 45
-     - not run
-     - not run
-     - 66.0
-     - 64.0
-     - extracted preamplifier and splitter
-     - loop
-   * - 1-dB compression, trim held from the other end of 0 to 85 C (mVpp)
-     - >= 100
-     - not run
-     - 166.3
-     - 200.2
-     - not run
-     - extracted preamplifier and splitter
-     - drift
-   * - model agreement with transistors at 1.5 GHz (dB)
-     - <= 1
-     - open
-     - open
-     - open
-     - open
-     - model, not built
-     - none
-   * - THD, 100 mVpp at 100 MHz (%), stretch
-     - <= 2
-     - open
-     - open
-     - open
-     - open
-     - model, not built
-     - none
-   * - calibration logic bench, reset test, and its routed flow (setup and hold slack,
-       violations)
-     - none failed, slack >= 0
-     - open
-     - tt only
-     - tt only
-     - tt only
-     - not built
-     - none
-
-In the source column, "extracted preamplifier and splitter" means that those two blocks are their
-extracted layouts and every other block in the bench is its schematic. Power is judged at tt
-alone, and the results record it there alone. Rows marked "not run" are run only at the corners
-that the specification or the sign-off configuration names for them: the mismatch rows of the
-signal path at ss_cold and ff_cold (compression over mismatch at ss_cold alone in this revision),
-and the drift row at ss_hot and ss_cold, where it calibrates at one end of 0 to 85 C and runs at
-the other. Rows marked "open" are not built yet and stand in the sign-off's pending list, so the
-front end's verdict is SIGNOFF OPEN. The drawn blocks' own configuration is SIGNOFF PASS.
+.. include:: results.rst
 
 The eye was also run, beside the sign-off, with the mismatch of the three samples of largest
 output offset at tt and ff_cold (``make eye-samples``, extracted preamplifier and splitter, eq 6,
-gain 4). Their eyes are 149.0 to 154.9 mV and 0.723 to 0.749 UI at tt, and 209.6 to 226.4 mV
-and 0.779 to 0.785 UI at ff_cold (*agrim-frontend*, section *Eye at the worst output offsets*).
-
-The drawn blocks, from the drawn blocks' configuration in the same run: zero DRC errors in the
-kit's KLayout deck and in Magic, LVS matched, and the planted layout fault caught.
-
-.. list-table::
-   :header-rows: 1
-
-   * - drawn block
-     - row
-     - limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - source
-   * - preamp
-     - worst \|S11\| to 1.5 GHz (dB)
-     - <= -10
-     - -24.4
-     - -13.8
-     - -16.1
-     - -16.4
-     - extracted preamplifier
-   * - splitter
-     - gain at 1.5 GHz (dB)
-     - 0.5 to 4.5
-     - 2.19
-     - 1.19
-     - 1.85
-     - 3.58
-     - extracted splitter
+gain 4, on commit f127d83, whose circuits are this revision's and whose eye bench took time points
+up to 10 ps apart). Their eyes are 149.0 to 154.9 mV and 0.723 to 0.749 UI at tt, and 209.6 to
+226.4 mV and 0.779 to 0.785 UI at ff_cold (*agrim-frontend*, section *Eye at the worst output
+offsets*).
 
 Curves
 ------
 
-The curves below are drawn by ``make plots`` (``scripts/plots.tcl`` through gnuplot) from the runs
-of a sign-off. The ones shown here come from single-bench runs at tt of this revision
-on 2026-12-20 (``signoff sim`` of the eye, s11, gain, boost and p1db benches), with the
-preamplifier and the splitter extracted and every other block as its schematic, so each shows tt
-alone. Drawn from a
-whole sign-off run, they show every corner.
+``make plots`` (``scripts/plots.tcl`` through gnuplot) draws these curves from the runs of a whole
+sign-off. The ones shown come from the same clean-clone run as the results table (commit
+7c77e79), with the preamplifier and the splitter extracted and every other block as its
+schematic, at every corner unless the caption says otherwise.
 
 .. figure:: eye.png
 
    Eye at tt, eq 6, gain 4: 3 Gb/s PRBS7 launched at 100 mVpp through the bench cable, after
    calibration. The bits of the measured window (two PRBS7 periods from 200 ns) are folded over
    two UI around the best sampling phase that the eye measurement found, and the bar marks the
-   eye height that it measured (155.2 mV, 0.726 UI in this run).
+   eye height that it measured (155.2 mV, 0.726 UI).
 
 .. figure:: s11.png
 
-   \|S11\| at the input pin at tt, gain 0, eq 0, calibrated, with the specification's limit and
-   its stretch limit. The worst point, -23.6 dB, is at 1.5 GHz.
+   \|S11\| at the input pin, gain 0, eq 0, calibrated, with the specification's limit and its
+   stretch limit. The worst point is at 1.5 GHz at tt, ss_hot and ss_cold (-13.47 dB at
+   ss_hot), and at 10 MHz at ff_cold.
 
 .. figure:: gain.png
 
-   Differential gain from the pin at 10 MHz over the gain codes at tt, eq 0, calibrated. The
+   Differential gain from the pin at 10 MHz over the gain codes, eq 0, calibrated. The
    specification bounds code 7.
 
 .. figure:: boost.png
 
-   Gain at 1.5 GHz over gain at 10 MHz for each eq code at tt, gain 7. The specification bounds
+   Gain at 1.5 GHz over gain at 10 MHz for each eq code, gain 7. The specification bounds
    code 7.
 
 .. figure:: compression.png
 
-   Gain change against the smallest step of a 750 MHz tone at tt, gain 0, eq 0, read by Fourier
-   at each step of the compression bench. The dot is the 1-dB input that the bench reports, and
-   the dashed line the specification's 100 mVpp.
+   Gain change against the smallest step of a 750 MHz tone, gain 0, eq 0, read by Fourier through
+   a Hann window at each step of the compression bench. The dots are the 1-dB inputs that the
+   bench reports, and the dashed line the specification's 100 mVpp. The steps stop at the first
+   past 1 dB; the model's curve over a wider range at the eye code is in the project overview
+   (``make model-compression``).
 
 Layout
 ------
 
 The preamplifier and the splitter are drawn in Magic Tcl from the kit's device generators and
-pass DRC and LVS. The other blocks (equalizer, VGA, offset loop, reference, DAC, comparator and
-the calibration logic) are not drawn yet, so the IP's total area is not known. Their schematics
-carry junction areas on every device and estimated wire loads.
+pass DRC (the kit's KLayout deck and Magic) and LVS in the same run. The calibration logic is
+placed and routed alone by the stock OpenROAD flow on sky130_fd_sc_hd: 49 cells (584 µm²) after
+synthesis, 86 instances placed with taps and buffers in a 60 µm by 60 µm die, with no
+detailed-route or antenna violation. The other blocks (equalizer, VGA, offset loop,
+reference, DAC and comparator) are not drawn yet, so the IP's total area is not known. Their
+schematics carry junction areas on every device and estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -664,10 +388,9 @@ Limits
   -0.45 dB at every frequency. The loop is stable there but cancels only about half of the
   offset, and its phase margin is not defined. At the eye code its gain is 9.7 dB there
   (*Corners beside CI*, section *Crossed corners*).
-- At the crossing of ss, 1.62 V, 0 C and low poly the splitter's tail keeps 0.242 V at the 1-dB
-  input, 8 mV under the 0.25 V that the design budgets; the compression row holds there at
-  199.7 mVpp.
-- There is no input attenuator. The 1-dB input is 166.9 mVpp at ss_cold, so a full 800 mVpp
+- At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input is 122.0 mVpp, the least of the
+  ten crossings run beside the sign-off (*Corners beside CI*, section *Crossed corners*).
+- There is no input attenuator. The 1-dB input is 139.1 mVpp at ss_cold, so a full 800 mVpp
   launch over a short cable compresses the chain. There is no adaptive equalizer control; you set
   the eq code.
 - The trim is made once, at reset release, and does not follow the temperature. The 1-dB input
@@ -675,5 +398,8 @@ Limits
   row).
 - No noise figure is given. ngspice's devices are silent in transient, and no noise analysis
   was run for this datasheet.
-- The model of the chain, the calibration logic's own bench and its routed flow are not built
-  yet, and only the preamplifier and the splitter are drawn.
+- THD of a 100 mVpp, 100 MHz tone misses the specification's 2 % stretch figure at every corner
+  on the model: the stages are sized for the 1-dB input, not for 2 % at 100 mVpp.
+- The model leaves the offset loop out, takes the pin as matched to the line, and compresses each
+  stage at the 1-dB input measured at the eye code, at every code.
+- Only the preamplifier and the splitter are drawn.
