@@ -10,8 +10,6 @@
 module calibration_sweep;
 
     localparam real PERIOD_NS = 20.0;
-    localparam real UNIT_A = 5.2e-6;
-    localparam real REPLICA_OHM = 3600.0;
     localparam real VREF_V = 0.9;
     localparam real ERROR_LIMIT_PCT = 5.0;
     localparam real FLAG_LIMIT_NS = 300.0;
@@ -64,8 +62,8 @@ module calibration_sweep;
             #1;
         end
         flag_ns = cal_done === 1'b1 ? $realtime - released : 1e9;
-        step_v = ir_ratio * UNIT_A * REPLICA_OHM;
-        drop_v = dac_a * REPLICA_OHM;
+        step_v = ir_ratio * model.UNIT_A * model.REPLICA_OHM;
+        drop_v = dac_a * model.REPLICA_OHM;
         error_pct = 100.0 * (drop_v - vref_v) / vref_v;
         steps_off = (drop_v - (vref_v - offset_v)) / step_v;
     endtask
@@ -89,8 +87,8 @@ module calibration_sweep;
                 if (failed) failures++;
                 if (magnitude > worst_error_pct[o]) worst_error_pct[o] = magnitude;
                 $display("| %0.2f | %0.0f | %0.2f | %0d | %0.1f | %0.4f | %0.2f | %0.2f | %0.0f | %s |",
-                         ratio, offset_v * 1e3, (vref_v - offset_v) / (ratio * UNIT_A * REPLICA_OHM),
-                         code, 32.0 + code + (half ? 0.5 : 0.0), dac_a * REPLICA_OHM, error_pct,
+                         ratio, offset_v * 1e3, (vref_v - offset_v) / (ratio * model.UNIT_A * model.REPLICA_OHM),
+                         code, 32.0 + code + (half ? 0.5 : 0.0), dac_a * model.REPLICA_OHM, error_pct,
                          steps_off, flag_ns, failed ? "FAIL" : "pass");
             end
         end

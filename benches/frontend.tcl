@@ -14,17 +14,9 @@ if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift}} {
     puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db or drift)"
     exit 2
 }
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "frontend: $name is not set; run through signoff"
-        exit 2
-    }
-}
-set root [pwd]
-set directory $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
 set tag frontend
-source [file join $root scripts core_decks.tcl]
+set extra_environment {SIGNOFF_TEMP}
+source [file join [pwd] scripts core_decks.tcl]
 
 # Input match and stage drops at gain 0, eq 0, then the low-frequency gain at each {gain eq}
 # setting, in one deck

@@ -13,8 +13,6 @@
 module logic_bench;
 
     localparam real PERIOD_NS = 20.0;          // clk_cal, 50 MHz
-    localparam real UNIT_A = 5.2e-6;            // Iu, as the model
-    localparam real REPLICA_OHM = 3600.0;       // 9 R_u, as the model
     localparam real VREF_V = 0.9;
     localparam int  DONE_EDGE = 8;              // cal_done on the eighth rising edge after release
     localparam real FLAG_LIMIT_NS = 300.0;      // flag within 300 ns of reset release
@@ -69,11 +67,11 @@ module logic_bench;
     // target in DAC units: set the untrimmed I*R so that vref - offset sits at T units
     task automatic set_target(input real target_units, input real offset);
         offset_v = offset;
-        ir_ratio = (vref_v - offset) / (target_units * UNIT_A * REPLICA_OHM);
+        ir_ratio = (vref_v - offset) / (target_units * model.UNIT_A * model.REPLICA_OHM);
     endtask
 
     function automatic real target_units();
-        return (vref_v - offset_v) / (ir_ratio * UNIT_A * REPLICA_OHM);
+        return (vref_v - offset_v) / (ir_ratio * model.UNIT_A * model.REPLICA_OHM);
     endfunction
 
     function automatic real held_units();
@@ -96,25 +94,30 @@ module logic_bench;
     endtask
 
     // release at a falling edge, then count rising edges up to cal_done
+    // rising edges until cal_done, at most 40
+    task automatic wait_for_flag(inout int edges);
+        while (cal_done !== 1'b1 && edges < 40) begin
+            @(posedge clk);
+            edges++;
+            #1;
+        end
+    endtask
+
     task automatic release_and_wait(output int edges, output real flag_ns);
         real released;
         @(negedge clk);
         rst_n = 1'b1;
         released = $realtime;
         edges = 0;
-        while (cal_done !== 1'b1 && edges < 40) begin
-            @(posedge clk);
-            edges++;
-            #1;
-        end
+        wait_for_flag(edges);
         flag_ns = $realtime - released;
     endtask
 
     // held result: the replica drop within half a step of vref - offset, checked on the model's DAC
     task automatic check_held(input string what, input int edges, input real flag_ns);
         real step_v, drop_v, error_v;
-        step_v  = ir_ratio * UNIT_A * REPLICA_OHM;
-        drop_v  = dac_a * REPLICA_OHM;
+        step_v  = ir_ratio * model.UNIT_A * model.REPLICA_OHM;
+        drop_v  = dac_a * model.REPLICA_OHM;
         error_v = drop_v - (vref_v - offset_v);
         check(cal_done === 1'b1 && half === 1'b1,
               $sformatf("%s: cal_done %b half %b after %0d edges", what, cal_done, half, edges));
@@ -192,11 +195,7 @@ module logic_bench;
             #2 rst_n = 1'b1;
             check_reset_state($sformatf("short reset pulse in search cycle %0d", cycle));
             edges = 0;
-            while (cal_done !== 1'b1 && edges < 40) begin
-                @(posedge clk);
-                edges++;
-                #1;
-            end
+            wait_for_flag(edges);
             check_held($sformatf("after a short reset pulse in cycle %0d", cycle), edges, 0.0);
         end
         $display("reset in the search: %0d failed checks", failures - failed_before);
@@ -245,11 +244,7 @@ module logic_bench;
                 check(cal_done === 1'b0 && clk === level[0],
                       $sformatf("stopped clock in cycle %0d: flag rose or the clock moved", cycle));
                 clock_running = 1'b1;
-                while (cal_done !== 1'b1 && edges < 40) begin
-                    @(posedge clk);
-                    edges++;
-                    #1;
-                end
+                wait_for_flag(edges);
                 check_held($sformatf("clock stopped %s in search cycle %0d", level ? "high" : "low", cycle),
                            edges, 0.0);
             end
@@ -264,11 +259,7 @@ module logic_bench;
         #200 check_reset_state("released with the clock stopped");
         clock_running = 1'b1;
         edges = 0;
-        while (cal_done !== 1'b1 && edges < 40) begin
-            @(posedge clk);
-            edges++;
-            #1;
-        end
+        wait_for_flag(edges);
         check_held("reset with the clock stopped, then restarted", edges, 0.0);
         // clock stopped while holding
         @(negedge clk);

@@ -6,17 +6,9 @@
 # code. Each stage's response is fitted, the parameters are written to $SIGNOFF_DIR/model.par,
 # and the real-number model runs in Icarus. Figures are printed as "name = number".
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "model: $name is not set; run through signoff"
-        exit 2
-    }
-}
-set root [pwd]
-set directory $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
 set tag model
-source [file join $root scripts core_decks.tcl]
+set extra_environment {SIGNOFF_CORNER}
+source [file join [pwd] scripts core_decks.tcl]
 source [file join $root scripts model_fit.tcl]
 
 set eye_eq 6

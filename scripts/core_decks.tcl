@@ -1,13 +1,26 @@
 # Decks of the front end core for the command benches
 #
-# Sourced by a bench that has set root, directory (its run folder), vdd and tag (the name that
-# starts its messages), with SIGNOFF_HEADER and SIGNOFF_NETLIST in the environment. trim runs a
+# Sourced from the project's root by a bench that has set tag (the name that starts its messages)
+# and is run by signoff: it sets root, directory (the run folder) and vdd, and exits with 2 when
+# a name that signoff sets, or one in the bench's list extra_environment, is missing. trim runs a
 # calibration transient of the bias and trim blocks with the search logic and returns the held
 # code; core_deck writes a deck of afe_core held at that code, driven from a 75-ohm port.
 #
 # Expanding the kit's devices costs far more than the analyses (about 30 s for the core with its
 # drawn blocks under mismatch), so each deck runs all its analyses, changing sources with alter,
 # and never reparses with alterparam and reset.
+
+# environment that signoff sets
+foreach name [concat {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} \
+                  [expr {[info exists extra_environment] ? $extra_environment : {}}]] {
+    if {![info exists env($name)]} {
+        puts stderr "$tag: $name is not set; run through signoff"
+        exit 2
+    }
+}
+set root [pwd]
+set directory $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
 
 source [file join $root scripts deck.tcl]
 

@@ -216,10 +216,10 @@ proc model_fit::roots {coefficients} {
     if {$order < 1} {
         return {}
     }
-    set lead [lindex $coefficients end]
+    set leading [lindex $coefficients end]
     set monic {}
     foreach coefficient $coefficients {
-        lappend monic [expr {$coefficient / $lead}]
+        lappend monic [expr {$coefficient / $leading}]
     }
     if {$order == 1} {
         return [list [list [expr {-[lindex $monic 0]}] 0.0]]

@@ -25,7 +25,8 @@ The chain is DC-coupled from the preamplifier to the slicer, so a continuous off
 output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
 outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
 of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
-0.13 to 2.1 MHz on the data path (Output offset correction: plan).
+0.13 to 2.1 MHz on the data path (the offset_loop bench in the run of 7c77e79 under Results; the
+design is in Output offset correction: plan).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
@@ -104,8 +105,9 @@ The drawn blocks, from `signoff/agrim_layout.toml` in the same run: zero DRC err
 KLayout deck and in Magic, LVS matched, and the planted layout fault caught. The preamplifier
 covers 12,534 µm² with 983 fF of wiring, the splitter 3,159 µm² with 465 fF.
 
-The eye runs at eq 6 and gain 4 at every corner, recorded in `benches/eye.sp`. The held trim codes
-are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The offset loop puts a
+From the same run: the eye runs at eq 6 and gain 4 at every corner, recorded in
+`benches/eye.sp`; the held trim codes are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold
+without mismatch. The offset loop puts a
 high-pass corner of 0.13 to 2.1 MHz on the data path and has 6.4 to 25.1 dB of loop gain over the
 codes and corners; its filtered output moves by at most 0.11 mV across the eye window. The
 calibration logic synthesises to 49 cells (584 µm²) and is placed with 86 instances, taps and
@@ -177,7 +179,10 @@ commit named under Results, and 32 minutes for commit 852af7a, three commits ear
 printed the same figures to the last digit. The make targets beside CI take 3 to 60 minutes on 8
 cores; their results are in Corners beside CI, the datasheet and above.
 
-Each of these records comes from the model, beside CI, on 2026-12-20:
+Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression` and
+`make model-eye` ran on the parameters of a model bench run at tt on the tree of commit 455c435
+(the model, its bench and its fit have not changed since, and the model bench gives the same
+figures at tt on this revision); `make model-calibration` ran on this revision:
 
 | target | result |
 |---|---|
@@ -187,11 +192,12 @@ Each of these records comes from the model, beside CI, on 2026-12-20:
 
 ## Limits
 
-- The offset loop nulls the mean of the output. PRBS7's mean costs about 1.4 mV; a pattern that
+- The offset loop nulls the mean of the output. PRBS7's mean costs about 1.4 mV (a hand
+  calculation in Output offset correction: plan); a pattern that
   holds one level for microseconds, such as the pathological patterns of serial digital video,
   would shift the output by most of its swing.
 - The VGA's codes are not equal steps: code 1 adds about 11 dB to code 0, and codes 1 to 7 span
-  about 3 dB.
+  about 3 dB (the gain bench in the run of 7c77e79).
 - THD of a 100 mVpp, 100 MHz tone misses the specification's 2 % stretch figure at every corner
   on the model (table above); the stages are sized for the 1-dB input, not for 2 % at 100 mVpp.
 - The model leaves the offset loop out, takes the pin as matched to the line, and compresses each
