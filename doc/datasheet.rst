@@ -280,7 +280,7 @@ and at the eye code the chain reaches its 1-dB point at 72.5 mVpp at the pin on 
 Results
 -------
 
-Every figure in the table comes from the clean-clone sign-off run of commit 7c77e79 on
+Every figure in the table comes from the clean-clone sign-off run of commit e937122 on
 2026-12-20 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
 PASS, every planted fault caught). ``make results`` writes it from that run's values, and the
 project overview (*agrim-frontend*, section *Results*) holds the same table. Each cell is the worst
@@ -309,7 +309,7 @@ Curves
 
 ``make plots`` (``scripts/plots.tcl`` through gnuplot) draws these curves from the runs of a whole
 sign-off. The ones shown come from the same clean-clone run as the results table (commit
-7c77e79), with the preamplifier and the splitter extracted and every other block as its
+e937122), with the preamplifier and the splitter extracted and every other block as its
 schematic, at every corner unless the caption says otherwise.
 
 .. figure:: eye.png
