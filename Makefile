@@ -110,7 +110,7 @@ model-calibration:
 MODEL_RUN := $(BUILD)/model/run
 MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/model.par
 
-$(MODEL_PARAMETERS): benches/model.tcl scripts/model_fit.tcl scripts/core_decks.tcl $(wildcard cells/*.spice) \
+$(MODEL_PARAMETERS): benches/model.tcl scripts/model_fit.tcl benches/core_decks.tcl $(wildcard cells/*.spice) \
 		model/agrim_afe_model.sv model/agrim_afe_model_tb.sv | build
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt --out $(MODEL_RUN)
 	@test -s $@ || { echo "model: the model bench wrote no $@"; exit 1; }

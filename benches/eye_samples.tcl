@@ -73,6 +73,7 @@ foreach corner $corners {
             puts stderr "eye_samples: no seed line in the eye deck of $corner"
             exit 1
         }
+        regsub {\n} $deck "\n* written by benches/eye_samples.tcl from the eye deck of $corner, sample $sample\n" deck
         set handle [open [file join $copy run.sp] w]
         puts -nonewline $handle $deck
         close $handle

@@ -7,7 +7,7 @@
 # one sample; mismatch_p1db its compression. The drift bench calibrates at the corner's
 # temperature and compresses at the other end of 0 to 85 C.
 #
-# The calibration and core decks are in scripts/core_decks.tcl.
+# The calibration and core decks are in benches/core_decks.tcl.
 
 set bench [lindex $argv 0]
 if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift}} {
@@ -16,7 +16,7 @@ if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift}} {
 }
 set tag frontend
 set extra_environment {SIGNOFF_TEMP}
-source [file join [pwd] scripts core_decks.tcl]
+source [file join [pwd] benches core_decks.tcl]
 
 # Input match and stage drops at gain 0, eq 0, then the low-frequency gain at each {gain eq}
 # setting, in one deck

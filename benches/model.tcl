@@ -8,7 +8,7 @@
 
 set tag model
 set extra_environment {SIGNOFF_CORNER}
-source [file join [pwd] scripts core_decks.tcl]
+source [file join [pwd] benches core_decks.tcl]
 source [file join $root scripts model_fit.tcl]
 
 set eye_eq 6

@@ -12,7 +12,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set root [pwd]
 source [file join $root scripts measure.tcl]
-source [file join $root scripts deck.tcl]
+source [file join $root benches deck.tcl]
 
 # Write and run the deck
 set text [join [list \

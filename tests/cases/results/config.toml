@@ -3,7 +3,7 @@ include = "tests/cases/results/limits.toml"
 
 [[bench]]
 name = "offset"
-deck = "benches/offset.sp"
+deck = "benches/output_offset.sp"
 
 [[spec]]
 name = "output_offset"

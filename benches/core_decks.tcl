@@ -22,7 +22,7 @@ set root [pwd]
 set directory $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-source [file join $root scripts deck.tcl]
+source [file join $root benches deck.tcl]
 
 # Common deck text
 proc preamble {title} {
