@@ -96,6 +96,27 @@ crossed: build
 	    --corner $(CROSSED_CORNERS) --out $(BUILD)/sweeps/crossed
 	cat $(BUILD)/sweeps/crossed/spec/table.md
 
+# drawn blocks with wire resistance, beside CI
+LAYOUT_CORNERS := tt,ss_hot,ss_cold,ff_cold
+.PHONY: layout-rc layout-stress
+layout-rc: build
+	signoff sim sweeps/layout_rc.toml s11 splitter --corner $(LAYOUT_CORNERS) --out $(BUILD)/sweeps/layout_rc
+	cat $(BUILD)/sweeps/layout_rc/spec/table.md
+
+# drawn blocks with each finger's drawn SA and SB, beside CI
+# The layout build writes the finger file beside the GDS; Magic's flat extraction gives positions.
+$(BUILD)/stress/%.spice: $(BUILD)/layout/%.gds layout/flat_extract.tcl scripts/stress.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/agrim_layout.toml $*
+	@cd $(@D) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/flat_extract.tcl < /dev/null > $*.log 2>&1 \
+	    || { tail -n 20 $*.log; echo "stress: magic failed on $*"; exit 1; }
+	@test -s $(@D)/$*.ext || { tail -n 20 $(@D)/$*.log; echo "stress: $(@D)/$*.ext was not written"; exit 1; }
+	tclsh scripts/stress.tcl $(BUILD)/layout/$*.fingers $(@D)/$*.ext $(BUILD)/extracted/$*.spice $@
+
+layout-stress: $(BUILD)/stress/preamp.spice $(BUILD)/stress/splitter.spice
+	signoff sim sweeps/layout_stress.toml s11 splitter --corner $(LAYOUT_CORNERS) --out $(BUILD)/sweeps/layout_stress
+	cat $(BUILD)/sweeps/layout_stress/spec/table.md
+
 # calibration on the trim model over the untrimmed I*R spread, beside CI
 .PHONY: model-calibration
 model-calibration:

@@ -60,12 +60,17 @@ set text [join [list \
     "cw_vbn vbn 0 45f" \
     "" \
     ".control" \
+    "op" \
+    "let copy_offset_mv = 1000*(v(out) - v(ref))" \
+    "let input_v = v(in)" \
+    "echo \"copy_offset_mv = \$&copy_offset_mv\"" \
+    "echo \"input_v = \$&input_v\"" \
     [measure::match] \
     ".endc" \
     ".end"] \n]
 set output [run_deck $env(SIGNOFF_DIR) s11 $text preamp_s11]
 
 # Report the figures, failing on a missing one
-foreach name {s11_max_db s11_1g_max_db s11_1500_db} {
+foreach name {s11_max_db s11_1g_max_db s11_1500_db copy_offset_mv input_v} {
     puts "$name = [read_figure $output $name preamp_s11]"
 }

@@ -50,7 +50,9 @@ cw_vbn vbn 0 45f
 op
 let tail_v = v(xdut.tail)
 let load_drop_v = v(vdd) - v(split_p)
+let output_offset_mv = 1000*(v(split_p) - v(split_n))
 echo "tail_v = $&tail_v"
+echo "output_offset_mv = $&output_offset_mv"
 echo "load_drop_v = $&load_drop_v"
 ac dec 40 1e6 3e9
 let gain = db((v(split_p) - v(split_n)) / v(inp))
