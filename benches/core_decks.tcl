@@ -161,8 +161,8 @@ proc stage_drops {} {
         "echo \"vga_ir_v = \$&vga_ir_v\""] \n]
 }
 
-# afe_core at a held code, driven from a 75-ohm port
-proc core_deck {title code eq gain source analysis} {
+# afe_core at a held code, driven from a 75-ohm port, or from the source's own drive onto line
+proc core_deck {title code eq gain source analysis {drive "rport port line 75"}} {
     set text [preamble $title]
     # a later .temp card overrides the corner's
     if {[info exists ::deck_temperature]} {
@@ -170,7 +170,7 @@ proc core_deck {title code eq gain source analysis} {
     }
     append text "\n" [join [list \
         $source \
-        "rport port line 75" \
+        $drive \
         "ccouple line in 10n" \
         "cpad in 0 150f" \
         [code_pins eq $eq 3] \

@@ -5,13 +5,14 @@
 # first, then decks of afe_core hold the code lines at it. Figures are printed as
 # "name = number". The mismatch bench runs one calibration and then the match and gain deck of
 # one sample; mismatch_p1db its compression. The drift bench calibrates at the corner's
-# temperature and compresses at the other end of 0 to 85 C.
+# temperature and compresses at the other end of 0 to 85 C. The noise bench runs .noise at the eye
+# code and a short PRBS7 eye through the cable at the same code.
 #
 # The calibration and core decks are in benches/core_decks.tcl.
 
 set bench [lindex $argv 0]
-if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift}} {
-    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db or drift)"
+if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift noise}} {
+    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db, drift or noise)"
     exit 2
 }
 set tag frontend
@@ -146,8 +147,53 @@ proc compression {code} {
     }
 }
 
+# Output noise at the eye code against the eye of a short PRBS7 run through the cable
+# ngspice's devices are silent in a transient, so the eye is noiseless and the noise is an estimate
+# from .noise: the output's noise integrated from 1 MHz to 3 GHz, in volts rms (onoise_total is
+# rms, not squared), with the cable's resistance as the source. The code is held, so the offset
+# loop starts settled for data of zero mean, and one PRBS7 period of settling comes before the
+# two that are folded. Half the eye height over the rms noise is the margin, about 7 for a bit
+# error rate of 1e-12 under Gaussian noise.
+proc noise_and_eye {code eq gain} {
+    global directory root
+    set trace [file join $directory noise_eye.txt]
+    file delete $trace
+    set period [expr {127.0 / 3e9}]
+    set analysis [join [list \
+        "noise v(outp,outn) vinput dec 20 1meg 3g" \
+        "setplot noise2" \
+        "let output_noise_mv = onoise_total*1000" \
+        "echo \"output_noise_mv = \$&output_noise_mv\"" \
+        "save outp outn" \
+        "tran 2p [format %.6g [expr {3 * $period + 2e-9}]] 0 20p" \
+        "let differential = v(outp) - v(outn)" \
+        "wrdata $trace differential"] \n]
+    set source [join [list \
+        ".include $root/build/prbs/prbs7.spice" \
+        ".include $root/build/cable/cable.spice" \
+        "* .noise needs a source with an AC value, so a 0 V one sits in series with the data" \
+        "vinput emf cable_in dc 0 ac 1" \
+        "xcable cable_in line 0 cable"] \n]
+    set output [simulate noise [core_deck "output noise and short eye" $code $eq $gain $source $analysis ""]]
+    set noise_mv [figure $output output_noise_mv]
+    if {$noise_mv <= 0} {
+        puts stderr "frontend: output noise of $noise_mv mV rms"
+        exit 1
+    }
+    if {[catch {eye::measure $trace [expr {1.0 / 3e9}] $period 254 127} eye]} {
+        puts stderr "frontend: $eye"
+        exit 1
+    }
+    set height [dict get $eye height_mv]
+    puts "output_noise_mv = $noise_mv"
+    puts [format "short_eye_height_mv = %.2f" $height]
+    puts [format "short_eye_width_ui = %.3f" [dict get $eye width_ui]]
+    puts [format "noise_margin = %.2f" [expr {$height / 2.0 / $noise_mv}]]
+}
+
 source [file join $root scripts measure.tcl]
 source [file join $root scripts compression.tcl]
+source [file join $root scripts eye.tcl]
 
 set code [trim]
 puts "held_code = $code"
@@ -196,6 +242,10 @@ switch $bench {
     }
     mismatch_p1db {
         compression $code
+    }
+    noise {
+        # the eye bench's recorded code
+        noise_and_eye $code 6 4
     }
     drift {
         # code held from this temperature, compression at the other end of the range

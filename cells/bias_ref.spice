@@ -2,6 +2,22 @@
 * The vbp diode carries a PTAT share plus Vgs5/R2, weighted so that the DAC unit current times R_u
 * stays flat from 0 to 85 C. vbu is the untrimmed nMOS bias at the contract density (20.83 uA per
 * W=5 L=0.5 finger at tt). pFET threshold is near 1 V, so no nFET stack sits under a pFET diode.
+* four R_u in series
+.subckt bias_ref_string4 top bottom vss
+Xunit0 top mid1 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+Xunit1 mid1 mid2 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+Xunit2 mid2 mid3 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+Xunit3 mid3 bottom vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+.ends bias_ref_string4
+
+* four core nFET units, each its own mismatch draw
+.subckt bias_ref_nfet4 drain gate source vss
+Xunit0 drain gate source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xunit1 drain gate source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xunit2 drain gate source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xunit3 drain gate source vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends bias_ref_nfet4
+
 .subckt bias_ref vbp vbu vdd vss
 
 * core pFET mirror, 11.4 uA a side at tt
@@ -14,55 +30,19 @@ Xmn1_0 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 Xmn1_1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmn1_2 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmn1_3 ng ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_0 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; eight times MN1, each its own draw
-Xmn2_1 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_2 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_3 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_4 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_5 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_6 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_7 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_8 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_9 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_10 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_11 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_12 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_13 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_14 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_15 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_16 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_17 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_18 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_19 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_20 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_21 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_22 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_23 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_24 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_25 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_26 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_27 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_28 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_29 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_30 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn2_31 np ng sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn2_0 np ng sb vss bias_ref_nfet4  ; eight times MN1, in groups of four units
+Xmn2_1 np ng sb vss bias_ref_nfet4
+Xmn2_2 np ng sb vss bias_ref_nfet4
+Xmn2_3 np ng sb vss bias_ref_nfet4
+Xmn2_4 np ng sb vss bias_ref_nfet4
+Xmn2_5 np ng sb vss bias_ref_nfet4
+Xmn2_6 np ng sb vss bias_ref_nfet4
+Xmn2_7 np ng sb vss bias_ref_nfet4
 * core resistor, 16 R_u (6.4 kohm)
-Xrb0 sb sb_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb1 sb_1 sb_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb2 sb_2 sb_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb3 sb_3 sb_4 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb4 sb_4 sb_5 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb5 sb_5 sb_6 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb6 sb_6 sb_7 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb7 sb_7 sb_8 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb8 sb_8 sb_9 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb9 sb_9 sb_10 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb10 sb_10 sb_11 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb11 sb_11 sb_12 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb12 sb_12 sb_13 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb13 sb_13 sb_14 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb14 sb_14 sb_15 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xrb15 sb_15 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+Xrb0 sb sb_4 vss bias_ref_string4
+Xrb1 sb_4 sb_8 vss bias_ref_string4
+Xrb2 sb_8 sb_12 vss bias_ref_string4
+Xrb3 sb_12 vss vss bias_ref_string4
 
 * start-up: st is high only while ng sits near 0 V
 Xmst_p st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; weak pull-up, under 1 uA
@@ -84,50 +64,17 @@ Xmn6_0 fold vb va vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 Xmn6_1 fold vb va vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  ; dominant pole of the Vgs/R loop, about 0.45 pF
 * R2, 44 R_u (17.6 kohm)
-Xr2_0 va va_1 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_1 va_1 va_2 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_2 va_2 va_3 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_3 va_3 va_4 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_4 va_4 va_5 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_5 va_5 va_6 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_6 va_6 va_7 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_7 va_7 va_8 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_8 va_8 va_9 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_9 va_9 va_10 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_10 va_10 va_11 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_11 va_11 va_12 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_12 va_12 va_13 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_13 va_13 va_14 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_14 va_14 va_15 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_15 va_15 va_16 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_16 va_16 va_17 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_17 va_17 va_18 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_18 va_18 va_19 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_19 va_19 va_20 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_20 va_20 va_21 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_21 va_21 va_22 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_22 va_22 va_23 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_23 va_23 va_24 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_24 va_24 va_25 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_25 va_25 va_26 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_26 va_26 va_27 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_27 va_27 va_28 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_28 va_28 va_29 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_29 va_29 va_30 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_30 va_30 va_31 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_31 va_31 va_32 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_32 va_32 va_33 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_33 va_33 va_34 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_34 va_34 va_35 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_35 va_35 va_36 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_36 va_36 va_37 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_37 va_37 va_38 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_38 va_38 va_39 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_39 va_39 va_40 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_40 va_40 va_41 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_41 va_41 va_42 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_42 va_42 va_43 vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-Xr2_43 va_43 vss vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+Xr2_0 va va_4 vss bias_ref_string4
+Xr2_1 va_4 va_8 vss bias_ref_string4
+Xr2_2 va_8 va_12 vss bias_ref_string4
+Xr2_3 va_12 va_16 vss bias_ref_string4
+Xr2_4 va_16 va_20 vss bias_ref_string4
+Xr2_5 va_20 va_24 vss bias_ref_string4
+Xr2_6 va_24 va_28 vss bias_ref_string4
+Xr2_7 va_28 va_32 vss bias_ref_string4
+Xr2_8 va_32 va_36 vss bias_ref_string4
+Xr2_9 va_36 va_40 vss bias_ref_string4
+Xr2_10 va_40 vss vss bias_ref_string4
 
 * fold: PTAT source into fold, MN6 takes Vgs5/R2, the rest goes through MPF into vbp
 Xmpf_0 fold np vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; PTAT units, 46 uA in all
@@ -140,26 +87,11 @@ Xmpf_6 fold np vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 Xmpf_7 fold np vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmpg vbp vss fold vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; common gate, holds fold about 1 V up
 * vbp pull: 57 uA PTAT, less the 46 uA fold source, plus Vgs5/R2: 11 uA PTAT + 30 uA CTAT
-Xmn7_0 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; PTAT pull, 2.85 uA each
-Xmn7_1 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_2 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_3 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_4 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_5 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_6 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_7 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_8 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_9 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_10 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_11 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_12 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_13 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_14 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_15 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_16 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_17 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_18 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn7_19 vbp ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn7_0 vbp ng vss vss bias_ref_nfet4  ; PTAT pull, 2.85 uA a unit, 20 units
+Xmn7_1 vbp ng vss vss bias_ref_nfet4
+Xmn7_2 vbp ng vss vss bias_ref_nfet4
+Xmn7_3 vbp ng vss vss bias_ref_nfet4
+Xmn7_4 vbp ng vss vss bias_ref_nfet4
 
 * vbp diode: 8 DAC units
 Xmpo_0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; DAC unit, 41 uA in all, Iu = 5.1 uA at tt
