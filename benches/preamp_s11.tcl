@@ -2,7 +2,7 @@
 #
 # Run by signoff once a corner: tclsh benches/preamp_s11.tcl
 # The preamplifier drives its splitter (schematic), which drives the equalizer at eq 0. vbu comes from
-# bias_ref, and vbn from the DAC held at code 17 with the half unit on, the typical corner's code.
+# bias_ref and vbn from the DAC, as benches/block_bias.spice holds them.
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -26,15 +26,7 @@ set text [join [list \
     ".include $root/cells/idac.spice" \
     "vsupply vdd 0 {vdd}" \
     "" \
-    "* bias, code 17 with the half unit on" \
-    "xbias vbp vbu vdd 0 bias_ref" \
-    "xdac code0 code1 code2 code3 code4 half vbp vbn replica vdd 0 idac" \
-    "vcode0 code0 0 {vdd}" \
-    "vcode1 code1 0 0" \
-    "vcode2 code2 0 0" \
-    "vcode3 code3 0 0" \
-    "vcode4 code4 0 {vdd}" \
-    "vhalf half 0 {vdd}" \
+    ".include $root/benches/block_bias.spice" \
     "" \
     "* 75-ohm port, board capacitor and pad" \
     "vport port 0 dc 0 ac 1" \

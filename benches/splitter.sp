@@ -1,8 +1,7 @@
 splitter gain at 1.5 GHz, loaded by the equalizer
 * The splitter is driven as in the chain: inp from a 100 ohm source standing for the preamplifier's
 * output, and inn at the same level behind 100 ohm and the reference's 3.6 pF of MIM. Both sit at
-* 1.15 V, near the preamplifier's output level at every corner. The trim code is held at 17
-* (the typical corner's), so I*R is off target by a few percent at the other corners.
+* 1.15 V, near the preamplifier's output level at every corner. The bias is the block benches'.
 
 .include $ROOT/cells/coil.spice
 .include $ROOT/cells/ctle.spice
@@ -11,15 +10,7 @@ splitter gain at 1.5 GHz, loaded by the equalizer
 
 vsupply vdd 0 {vdd}
 
-* bias at code 17, half unit on
-xbias vbp vbu vdd 0 bias_ref
-xdac code0 code1 code2 code3 code4 half vbp vbn replica vdd 0 idac
-vcode0 code0 0 {vdd}
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 {vdd}
-vhalf half 0 {vdd}
+.include $ROOT/benches/block_bias.spice
 
 * preamplifier output and its copy
 vdrive drive 0 dc 1.15 ac 1
