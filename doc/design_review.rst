@@ -357,3 +357,66 @@ covered as the last column says.
        edge.
      - ``flow`` bench (``flow/cal_sar.sdc``, setup slack at the slow corner); the delayed cal runs
        were made once beside CI, on 2026-12-20.
+
+Review of the plan for a real SDI link
+--------------------------------------
+
+The plan's section on the SDI link (input attenuator, DC restoration, reach with automatic
+equalization, drawing the rest, run time) was read by hand calculation with device constants
+from the kit's model files. The five cases below are fixed in the plan and are built with the
+part named in the last column; none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A plain nFET bypass from the pin to ``in`` (about 0.8 V) with its gate at 1.62 V keeps only
+       0.15 to 0.25 V of overdrive under body bias at ss_hot. Its on-resistance and its own pole
+       cost 0.75 to 1.15 dB at 1.5 GHz at any width, and the best width puts about 0.75 pF on the
+       pin, -12 dB of \|S11\| by itself against the locked -10 dB.
+     - high
+     - Full gate drive (an isolated p-well with its body at the source and the gate driven above
+       vdd within the oxide's limits), or a series inductive section that absorbs the pin's
+       capacitance, carried in the ss_hot S11 budget.
+     - Built with the input attenuator: the S11 bench in both modes at every corner.
+   * - 40
+     - The 18 dB pad's legs cannot return to an on-chip node: cancelling their DC current costs
+       16.6 mA (73 mW at tt), and holding the attenuation flat through a 15 us stress line would
+       need a node under 1.7 ohm.
+     - high
+     - The legs return to a new pin ``vterm``, decoupled on the board (4.7 uF) with about 100 pF
+       on chip and held at a replica of Vgs1 through 1 kohm or more. The offset loop follows its
+       12 mV drift over a stress line.
+     - Built with the input attenuator: attenuation and flatness rows, and the stress-pattern
+       eye with the pad switched in.
+   * - 41
+     - The extra boost for 18 dB of cable has no power budget: a second peaking stage at today's
+       12 mA brings tt to about 65 mW before any limiter or detector, and boost taken from the
+       flat path costs 6 dB of low-frequency gain.
+     - medium
+     - The reach work starts from a current table of every block in every mode at tt, inside
+       70 mW, and the adaptation sets gain together with eq.
+     - Built with reach and automatic equalization: power rows in every mode, and the model's
+       convergence record over 0 to 18 dB with the output level printed.
+   * - 42
+     - The stress-pattern eye does not fit CI: at the loop's slowest corner (0.13 MHz) five time
+       constants in each polarity take 12 us, 30 to 40 minutes of one core a corner.
+     - medium
+     - Once the data's mean no longer drives the loop, its slowest corner rises to 0.65 MHz or
+       more, its gain spread over the codes narrows, and each polarity is a run of its own.
+     - Built with the DC restoration: the stress-pattern bench's CPU time and CI's time.
+   * - 43
+     - With a long cable and a low eq code, an isolated bit after 19 equal bits reaches about 0.3
+       of its step, so a shared limiter goes quiet for a whole line: the eq detector steps down
+       and the DC loop settles 0.1 of the swing from the crossing (14 mV at 140 mV).
+     - medium
+     - Both loops freeze while the limited copy toggles less than about once in 8 UI, and the
+       adaptation restarts from the top eq code at reset and on loss of transitions.
+     - Built with the DC restoration and with automatic equalization: the stress-pattern eye at
+       a long cable and a low code, and the model's convergence record with the stress pattern.
