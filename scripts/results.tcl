@@ -52,6 +52,7 @@ namespace eval results {
         preamp_stability_mismatch "preamplifier loop phase margin, 30 samples (deg), own row" 1 extracted
         copy_stability_mismatch "copy loop phase margin, 30 samples (deg), own row" 1 extracted
         drift_p1db "1-dB compression, trim held from the other temperature end (mVpp), own row" 1 extracted
+        noise_margin "half the eye height over the rms output noise, estimate from .noise, own row" 1 extracted
         splitter_gain "splitter gain at 1.5 GHz, own row (dB)" 2 drawn
         agrim_layout:s11 "worst \\|S11\\| of the preamplifier loaded by the splitter (dB)" 2 drawn
         agrim_layout:s11_1ghz "worst \\|S11\\| to 1 GHz, the same, stretch (dB)" 2 drawn
