@@ -210,14 +210,14 @@ figures at tt on this revision); `make model-calibration` ran on this revision:
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: `preamp`, `splitter`, `ctle`, `coil`, `vga`, `offset_loop`, `bias_ref`, `idac`, `comparator`, `cal_logic` (the search through d_cosim), `afe_core` (all analog blocks) and the top `agrim_afe` |
-| `layout/` | Magic Tcl scripts that draw the preamplifier and the splitter, and the picture script |
+| `layout/` | Magic Tcl scripts that draw the preamplifier and the splitter and write each finger's SA and SB, the flat device extraction for the stress run, and the picture script |
 | `rtl/` | `cal_sar`, the calibration search, and its co-simulation wrapper |
 | `model/` | real-number SystemVerilog models: the signal path (`agrim_afe_model`) with its testbench, and the DAC, replica and comparator (`agrim_trim_model`) |
 | `flow/` | the script, configuration and constraints that take `cal_sar` through the stock OpenROAD flow on sky130_fd_sc_hd, and its timing and report readers |
 | `cable/` | the cable model generator and its parameter file |
-| `benches/` | ngspice decks, the Tcl command benches for match, gain, boost, compression, mismatch, drift and the model, the logic's SystemVerilog benches and their runner, and the eye-samples driver |
-| `scripts/` | core decks, PRBS7 source generator, eye measurement, compression point, model fit and sweeps, sample selection, results tables and plots |
-| `sweeps/` | the crossed-corner configuration that runs beside CI |
+| `benches/` | ngspice decks, each named after the block it judges, the Tcl command benches for match, gain, boost, compression, mismatch, drift, noise and the model with their deck builders (`deck.tcl`, `core_decks.tcl`), the block benches' bias, the logic's SystemVerilog benches and their runner, and the eye-samples driver |
+| `scripts/` | PRBS7 source generator, eye measurement, compression point, the fingers' diffusion stress, model fit and sweeps, sample selection, results tables and plots |
+| `sweeps/` | the configurations that run beside CI: the crossed corners, and the drawn blocks with wire resistance and with the drawn diffusion stress |
 | `tests/` | tests of the scripts and the logic; planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet and its results table and plots, the design review record, the offset loop's plan, the crossed corners and the design failures met |
