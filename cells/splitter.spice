@@ -8,13 +8,15 @@
 * m-copy then has the spread of m fingers.
 .subckt splitter inp inn outp outn vbn vdd vss
 * input pair, 1.5 mA a side; wide for low Vgs
-* Drawn as four units of ten 5 um fingers a side in a common-centroid quad. Shared diffusion halves
-* the junctions; the source areas average in the two outer strips of each unit.
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=0.97 pd=5.33 ps=6.388
-xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=0.97 pd=5.33 ps=6.388
-* split tails 1.5 mA each: 72 vbn units a side, two rows of 36 fingers
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.765 pd=5.29 ps=5.584
-xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.765 pd=5.29 ps=5.584
+* Drawn as four strips of ten 5 um fingers a side in a common-centroid quad, each strip with an
+* end dummy tied to its source, so every finger of both sides sits in the same diffusion. Shared
+* diffusion halves the drain junctions; the source areas take in the end dummies' diffusion.
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=1.3 pd=5.33 ps=8.52
+xm2 outp inn tailr vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 mult=40 ad=0.825 as=1.3 pd=5.33 ps=8.52
+* split tails 1.5 mA each: 72 vbn units a side, drawn as two strips that hold both tails, their
+* drain columns alternating ABBA
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.745 pd=5.29 ps=5.437
+xmtr tailr vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=72 mult=72 ad=0.725 as=0.745 pd=5.29 ps=5.437
 * source degeneration R_u/6 (67 ohm) between the tails
 xrd1 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd2 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
@@ -22,7 +24,7 @@ xrd3 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd4 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd5 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrd6 tail tailr vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-* loads R_u/3 a side (133 ohm)
+* loads R_u/3 a side (133 ohm), common-centroid in one row with the degeneration
 xrn1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrn2 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrn3 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.25

@@ -1,278 +1,499 @@
 # Splitter layout
 #
-# Run by Magic from build/layout (see the Makefile); writes splitter.gds there.
-# Lengths are in um. Every transistor finger is 5 um wide, so the pair and the tails keep the
-# schematic's finger and its model bin.
+# Run by Magic from build/layout (see the Makefile); writes splitter.gds and splitter.fingers
+# there. Lengths are in um, the block's centre at 0 0.
+#
+# Rows from the top: tail strip, pair row ABBA, resistor row, pair row BAAB, tail strip. The
+# upper half is drawn once and again turned by 180 degrees with the sides swapped (inp and inn,
+# outp and outn, tail and tailr), so each output sees the same wiring and neighbours as the
+# other by construction. The resistor row lies on the centre line and is itself symmetric in
+# that sense: loads n p r r r p X n r r r n p between end dummies (X a dummy), so the loads of
+# each side have their centroid at the block's centre and each degeneration group sits between
+# the source columns of the pair units above and below it.
+#
+# Every matched finger sits in a continuous strip with a dummy at each end. A pair unit is one
+# strip of ten fingers, its dummies tied to its own source; each tail strip holds both tails,
+# whose drain columns run ABBA along it, with dummies on vss.
+#
+# Layers: first metal in the devices, second metal along the rows, third metal across them,
+# fourth metal for the supply straps.
 
 puts "splitter: drawing"
 drc off
+cellname create splitter
 load splitter -silent
 snap internal
 
-# Paint one rectangle
+# Geometry on the 5 nm grid, drawn through the current half's turn
+set turn 1
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    global turn
+    if {$turn < 0} {
+        lassign [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] x1 y1 x2 y2
+    }
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
-# Place one kit device with its lower left corner at x y; returns its width
-proc device {name x y generator args} {
+# Net names of the current half: the turned copy swaps the sides
+proc net {name} {
+    global turn
+    if {$turn > 0} {
+        return $name
+    }
+    return [dict get {inp inn inn inp outp outn outn outp tail tailr tailr tail} $name]
+}
+
+# Place one generated device by its centre, named, in the current half's frame
+proc place {cell name x y} {
+    global turn
+    set x [grid [expr {$turn * $x}]]
+    set y [grid [expr {$turn * $y}]]
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$generator $name {*}$args
-    set bounds [box values]
-    return [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
+    getcell $cell child 0 0
+    identify $name
 }
 
-# Via from first to second metal, widening the first
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# Via arrays over a region, with the metals below and above grown to enclose them
+proc via1 {x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+    rect m2 [expr {$x1 - 0.055}] [expr {$y1 - 0.085}] [expr {$x2 + 0.055}] [expr {$y2 + 0.085}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+proc via2 {x1 y1 x2 y2} {
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+proc via3 {x1 y1 x2 y2} {
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via3 $x1 $y1 $x2 $y2
+}
+# Second to fourth metal: via2 in the left half of the region, via3 in the right half
+proc via23 {x1 y1 x2 y2} {
+    set middle [expr {($x1 + $x2) / 2.0}]
+    rect m3 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 [expr {$middle - 0.05}] $y2
+    via3 [expr {$middle + 0.05}] $y1 $x2 $y2
 }
 
-# Via from second to third metal
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# Horizontal track on second metal, 0.5 um wide, by its lower edge
-proc track {x1 x2 y} {
-    rect m2 $x1 $y $x2 [expr {$y + 0.5}]
-}
-
-# Geometry of a 5 um finger
-set finger_height 5.88
-set column_offset 0.145
-set unit_fingers 10
-set tail_fingers 36
-
-# Columns left to right
-set ring_left -2.5
-set tail_left_x 0.0
-set quad_x 34.0
-set unit_gap 0.7
-set vertical_x {tail 30.0 outn 31.2 inp 32.4 inn 61.2 outp 62.4 tailr 63.6}
-set tail_right_x 65.0
-set resistor_x 16.5
-set resistor_pitch 4.5
-
-# Rows bottom to top: resistors, gate tracks, pair row 2, gate tracks, pair row 1, gate tracks
-set resistor_y 0.0
-set gate_height 3.1
-set gate_bottom [list [expr {$resistor_y + 6.91}]]
-set row2_y [expr {[lindex $gate_bottom 0] + $gate_height}]
-lappend gate_bottom [expr {$row2_y + $finger_height}]
-set row1_y [expr {[lindex $gate_bottom 1] + $gate_height}]
-lappend gate_bottom [expr {$row1_y + $finger_height}]
-set top_y [expr {[lindex $gate_bottom 2] + $gate_height}]
-
-# Track offsets inside a row and inside a gate channel
-set row_track {vss 0.6 tail 1.55 outn 2.5 tailr 3.45 outp 4.4}
-set gate_track {inp 0.4 inn 1.3 vbn 2.2}
-
-# Connect chosen source and drain columns of a device to row tracks
-proc strap_columns {x y pitch fingers source drain} {
-    global column_offset row_track
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set net [expr {$column % 2 == 0 ? $source : $drain}]
-        set cx [expr {$x + $column_offset + $column * $pitch}]
-        via1 $cx [expr {$y + [dict get $row_track $net] + 0.25}]
+# Finger file: one line a finger, channel and SA SB in top-cell um
+set fingers [open splitter.fingers w]
+puts $fingers "# splitter fingers: INSTANCE X0 Y0 X1 Y1 SA SB (um), written by layout/splitter.tcl"
+proc write_fingers {name x y nf pitch l w} {
+    global fingers turn
+    set half_strip [expr {$nf * $pitch / 2.0 + 0.145}]
+    set cx [expr {$turn * $x}]
+    set cy [expr {$turn * $y}]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        set gx [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}]
+        set x0 [expr {$gx - $l / 2.0}]
+        set x1 [expr {$gx + $l / 2.0}]
+        set sa [expr {$x0 - ($cx - $half_strip)}]
+        set sb [expr {($cx + $half_strip) - $x1}]
+        puts $fingers [format "%s %.3f %.3f %.3f %.3f %.3f %.3f" $name $x0 \
+            [expr {$cy - $w / 2.0}] $x1 [expr {$cy + $w / 2.0}] $sa $sb]
     }
 }
 
-# Tie the gates to gate tracks above and below the row
-proc strap_gates {x y width net above below} {
-    global finger_height gate_track
-    rect m1 [expr {$x + 0.2}] [expr {$y + 5.6}] [expr {$x + $width - 0.2}] [expr {$y + 5.83}]
-    rect m1 [expr {$x + 0.2}] [expr {$y + 0.05}] [expr {$x + $width - 0.2}] [expr {$y + 0.28}]
-    set up [expr {$above + [dict get $gate_track $net] + 0.25}]
-    rect m1 [expr {$x + 0.4}] [expr {$y + 5.6}] [expr {$x + 0.7}] [expr {$up + 0.25}]
-    via1 [expr {$x + 0.55}] $up
-    set down [expr {$below + [dict get $gate_track $net] + 0.25}]
-    rect m1 [expr {$x + $width - 0.7}] [expr {$down - 0.25}] [expr {$x + $width - 0.4}] [expr {$y + 0.28}]
-    via1 [expr {$x + $width - 0.55}] $down
+# Devices
+# Pair strip: dummy, ten fingers, dummy. First metal of the source columns only at the top
+# quarter and of the drain columns only at the bottom quarter, where their tracks cross: at full
+# length the two ran side by side along every finger.
+set pair_pitch 0.48
+set pair_fingers 12
+# the turned copy needs the coverage turned too
+set pair_cell(1) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 5 l 0.15 nf $pair_fingers guard 0 viadrn +30 viasrc -30]
+set pair_cell(-1) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 5 l 0.15 nf $pair_fingers guard 0 viadrn -30 viasrc +30]
+set tail_pitch 0.79
+set tail_fingers 74
+set tail_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 5 l 0.5 nf $tail_fingers guard 0]
+set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 2.25 guard 0]
+
+# Columns across the block (upper half's frame)
+set resistor_pitch 3.45
+set unit_x {-18.2 -4.6 4.6 18.2}
+set unit_side {A B B A}
+# the third-metal columns in the gaps: tail from the tail strip down to the resistor row, and
+# tailr from the tail strip across the resistor row to its far side; the turned copy adds the
+# middle column of each gap
+set gap_tail {-14.8 -12.8}
+set gap_tailr {-10.0 -8.0}
+set gap_tail_right {12.8 14.8}
+set gap_tailr_right {10.4 12.4}
+# output columns: the end units drop to the resistor row, the middle units cross it
+set drop_x {-20.9 -19.9 16.75 17.75}
+set cross_x {-6.9 -6.3 1.75 2.35}
+set input_x {-23.4 -22.8}
+set bias_x {-31.1 -30.5}
+set vss_x {-1.25 1.25}
+set ring_x 31.6
+set ring_width 0.8
+
+# Rows (upper half's frame)
+set pair_y 7.9
+set tail_y 16.3
+set ring_y 20.4
+set collector {2.5 3.1}
+set head_band {1.3 2.15}
+set lower_gates {inp {4.25 4.65} inn {3.55 3.95}}
+set upper_gates {inp {11.1 11.5} inn {11.8 12.2}}
+set pair_drain {-2.3 -1.3}
+set pair_source {1.3 2.3}
+set tail_tracks {tail {-2.3 -1.4} tailr {-1.1 -0.2} vss {0.2 2.3}}
+set tap_y {12.55 13.05}
+set bias_track {19.5 20.0}
+
+# Resistor row, shared by both halves: roles from left to right
+set resistor_roles {D n p r r r p X n r r r n p D}
+set roles_centre 7
+proc resistor_x {index} {
+    global resistor_pitch roles_centre
+    return [expr {($index - $roles_centre) * $resistor_pitch}]
 }
-
-# Dummy finger pair with every terminal on vss
-proc dummy {name x y} {
-    global row_track
-    set width [device $name $x $y sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
-    rect m1 $x [expr {$y + 0.05}] [expr {$x + $width}] [expr {$y + 5.83}]
-    via1 [expr {$x + $width / 2.0}] [expr {$y + [dict get $row_track vss] + 0.25}]
-    return $width
-}
-
-# Pair row: ABBA above BAAB, a dummy at each end
-set pair {A {gate inp drain outn source tail} B {gate inn drain outp source tailr}}
-set rows [list \
-    [list $row1_y {A B B A} [lindex $gate_bottom 2] [lindex $gate_bottom 1]] \
-    [list $row2_y {B A A B} [lindex $gate_bottom 1] [lindex $gate_bottom 0]]]
-set row_number 0
-foreach row $rows {
-    lassign $row y order above below
-    incr row_number
-    set x $quad_x
-    set x [expr {$x + [dummy dummy_left$row_number $x $y] + $unit_gap}]
-    set unit_number 0
-    foreach side $order {
-        incr unit_number
-        set nets [dict get $pair $side]
-        set name pair_${row_number}_$unit_number
-        puts "splitter: placing $name ($side)"
-        set width [device $name $x $y sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $unit_fingers guard 0]
-        set pitch [expr {($width - 0.29) / $unit_fingers}]
-        strap_columns $x $y $pitch $unit_fingers [dict get $nets source] [dict get $nets drain]
-        strap_gates $x $y $width [dict get $nets gate] $above $below
-        set x [expr {$x + $width + $unit_gap}]
-    }
-    set quad_right [expr {$x + [dummy dummy_right$row_number $x $y]}]
-
-    # each tail beside its own side of the pair
-    foreach {name tail_x drain} [list tail_left$row_number $tail_left_x tail tail_right$row_number $tail_right_x tailr] {
-        puts "splitter: placing $name"
-        set width [device $name $tail_x $y sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf $tail_fingers guard 0]
-        set pitch [expr {($width - 0.29) / $tail_fingers}]
-        strap_columns $tail_x $y $pitch $tail_fingers vss $drain
-        strap_gates $tail_x $y $width vbn $above $below
-    }
-    set tail_right_end [expr {$tail_right_x + $width}]
-    set ring_right [expr {$tail_right_end + 2.5}]
-
-    # row tracks, each only as long as its own net needs
-    set track_span [dict create \
-        vss [list $ring_left [expr {$ring_right + 0.6}]] \
-        tail [list $tail_left_x $quad_right] \
-        tailr [list $quad_x $tail_right_end] \
-        outn [list [dict get $vertical_x outn] $quad_right] \
-        outp [list $quad_x [expr {[dict get $vertical_x outp] + 0.6}]]]
-    dict for {net offset} $row_track {
-        lassign [dict get $track_span $net] x1 x2
-        track $x1 $x2 [expr {$y + $offset}]
-    }
-}
-
-# Gate channels, each with a substrate tap strip joined to the ring
-# The tails are 29 um long, so the ring alone leaves their middle beyond the 15 um latch-up reach.
-foreach bottom $gate_bottom {
-    set x2 [expr {$ring_right + 0.6}]
-    rect psd $ring_left [expr {$bottom + 0.95}] $x2 [expr {$bottom + 1.55}]
-    rect li $ring_left [expr {$bottom + 0.95}] $x2 [expr {$bottom + 1.55}]
-    rect psc [expr {$ring_left + 0.215}] [expr {$bottom + 1.165}] [expr {$x2 - 0.215}] [expr {$bottom + 1.335}]
-    dict for {net offset} $gate_track {
-        if {$net eq "vbn"} {
-            track $tail_left_x $tail_right_end [expr {$bottom + $offset}]
-        } else {
-            track 29.5 64.5 [expr {$bottom + $offset}]
-        }
-    }
-}
-
-# Resistor row: loads, degeneration, an end dummy at each side
-set resistor_order {dummy outn tail outp tail outn tail tail outp tail outn tail outp dummy}
-set pad_track {outn 4.4 outp 5.05 tail 5.7 vdd 0.15 tailr 0.8 vss 1.45}
-set x $resistor_x
 set index 0
-foreach role $resistor_order {
+foreach role $resistor_roles {
+    set name [dict get {D resistor_dummy X resistor_dummy n load_n p load_p r degeneration} $role]
+    place $resistor_cell ${name}_$index [resistor_x $index] 0
     incr index
-    puts "splitter: placing resistor $index ($role)"
-    device resistor_$index $x $resistor_y sky130_fd_pr__res_high_po_2p85 w 2.85 l 2.25 guard 0
-    set cx [expr {$x + 1.425}]
-    switch $role {
-        dummy {
-            rect m1 [expr {$x + 0.02}] 0.06 [expr {$x + 2.83}] 6.35
-            via1 $cx [expr {$resistor_y + [dict get $pad_track vss] + 0.225}]
-        }
-        tail {
-            via1 $cx [expr {$resistor_y + [dict get $pad_track tail] + 0.225}]
-            via1 $cx [expr {$resistor_y + [dict get $pad_track tailr] + 0.225}]
-        }
-        default {
-            via1 $cx [expr {$resistor_y + [dict get $pad_track $role] + 0.225}]
-            via1 $cx [expr {$resistor_y + [dict get $pad_track vdd] + 0.225}]
-        }
-    }
-    set x [expr {$x + $resistor_pitch}]
 }
-dict for {net offset} $pad_track {
-    set y [expr {$resistor_y + $offset}]
-    if {$net eq "vss"} {
-        rect m2 $ring_left $y [expr {$ring_right + 0.6}] [expr {$y + 0.45}]
-    } else {
-        rect m2 [expr {$resistor_x - 0.5}] $y [expr {$x - $resistor_pitch + 3.35}] [expr {$y + 0.45}]
+
+# Pair row of the current half
+proc pair_row {} {
+    global pair_cell pair_pitch pair_fingers unit_x unit_side pair_y pair_drain pair_source
+    global lower_gates upper_gates gap_tail gap_tailr gap_tail_right gap_tailr_right drop_x cross_x
+    global collector turn
+    set nets {A {gate inp drain outn source tail} B {gate inn drain outp source tailr}}
+    set row [expr {$turn > 0 ? "upper" : "lower"}]
+    set unit 0
+    foreach cx $unit_x side $unit_side {
+        incr unit
+        set name pair_${row}_$unit
+        puts "splitter: placing $name ([net [dict get $nets $side gate]])"
+        place $pair_cell($turn) $name $cx $pair_y
+        write_fingers $name $cx $pair_y $pair_fingers $pair_pitch 0.15 5
+        set gate [dict get $nets $side gate]
+        set source [dict get $nets $side source]
+        set column0 [expr {$cx - $pair_fingers / 2.0 * $pair_pitch}]
+        set finger0 [expr {$cx - ($pair_fingers - 1) / 2.0 * $pair_pitch}]
+        set bottom [expr {$pair_y - 2.5}]
+        set top [expr {$pair_y + 2.5}]
+
+        # source columns 1 to 11 at the source track, drain columns 2 to 10 at the drain track
+        # one column carries two fingers, 75 uA: two via1 cuts
+        lassign $pair_source s0 s1
+        lassign $pair_drain d0 d1
+        for {set column 1} {$column < $pair_fingers} {incr column} {
+            set x [expr {$column0 + $column * $pair_pitch}]
+            if {$column % 2} {
+                via1 [expr {$x - 0.13}] [expr {$pair_y + $s0 + 0.15}] [expr {$x + 0.13}] [expr {$pair_y + $s1 - 0.15}]
+            } else {
+                via1 [expr {$x - 0.13}] [expr {$pair_y + $d0 + 0.15}] [expr {$x + 0.13}] [expr {$pair_y + $d1 - 0.15}]
+            }
+        }
+
+        # dummies: gate, outer column and end source column joined on local interconnect; the
+        # generator alternates the gate pads, so the left dummy's is at the bottom and the
+        # right one's at the top
+        set x [expr {$finger0}]
+        rect li [expr {$x - 0.325}] [expr {$bottom - 0.36}] [expr {$x + 0.325}] [expr {$bottom + 0.15}]
+        rect m1 [expr {$x - 0.145}] [expr {$bottom - 0.5}] [expr {$x + 0.145}] [expr {$bottom - 0.16}]
+        set x [expr {$finger0 + ($pair_fingers - 1) * $pair_pitch}]
+        rect li [expr {$x - 0.325}] [expr {$top - 0.15}] [expr {$x + 0.325}] [expr {$top + 0.36}]
+        rect m1 [expr {$x - 0.145}] [expr {$top + 0.16}] [expr {$x + 0.145}] [expr {$top + 0.5}]
+
+        # gate strips over the pads: odd fingers at the top, even ones at the bottom
+        set top_left [expr {$finger0 + $pair_pitch - 0.145}]
+        set top_right [expr {$finger0 + 9 * $pair_pitch + 0.145}]
+        set bottom_left [expr {$finger0 + 2 * $pair_pitch - 0.145}]
+        set bottom_right [expr {$finger0 + 10 * $pair_pitch + 0.145}]
+        rect m1 $top_left [expr {$top + 0.16}] $top_right [expr {$top + 0.39}]
+        rect m1 $bottom_left [expr {$bottom - 0.39}] $bottom_right [expr {$bottom - 0.16}]
+        # each strip drops to its gate track in two places
+        lassign [dict get $upper_gates $gate] g0 g1
+        lassign [dict get $lower_gates $gate] h0 h1
+        foreach x [list [expr {$cx - 1.2}] [expr {$cx + 1.2}]] {
+            rect m1 [expr {$x - 0.16}] [expr {$top + 0.16}] [expr {$x + 0.16}] [expr {$g1 + 0.06}]
+            via1 [expr {$x - 0.13}] [expr {$g0 + 0.07}] [expr {$x + 0.13}] [expr {$g1 - 0.07}]
+            rect m1 [expr {$x - 0.16}] [expr {$h0 - 0.06}] [expr {$x + 0.16}] [expr {$bottom - 0.16}]
+            via1 [expr {$x - 0.13}] [expr {$h0 + 0.07}] [expr {$x + 0.13}] [expr {$h1 - 0.07}]
+        }
+
+        # source track, run on to its third-metal column in the nearer gap
+        set left [expr {$column0 + $pair_pitch - 0.2}]
+        set right [expr {$column0 + 11 * $pair_pitch + 0.2}]
+        switch $unit {
+            1 {set column $gap_tail}
+            2 {set column $gap_tailr}
+            3 {set column $gap_tailr_right}
+            4 {set column $gap_tail_right}
+        }
+        lassign $column c0 c1
+        set left [expr {min($left, $c0)}]
+        set right [expr {max($right, $c1)}]
+        rect m2 $left [expr {$pair_y + $s0}] $right [expr {$pair_y + $s1}]
+        # 0.375 mA a unit: four via2 cuts
+        via2 [expr {$c0 + 0.15}] [expr {$pair_y + $s0 + 0.15}] [expr {$c1 - 0.15}] [expr {$pair_y + $s1 - 0.15}]
+
+        # drain track and its column to the collector on the resistor row
+        set left [expr {$column0 + 2 * $pair_pitch - 0.2}]
+        set right [expr {$column0 + 10 * $pair_pitch + 0.2}]
+        switch $unit {
+            1 {set column [lrange $drop_x 0 1]; set far 0}
+            2 {set column [lrange $cross_x 0 1]; set far 1}
+            3 {set column [lrange $cross_x 2 3]; set far 1}
+            4 {set column [lrange $drop_x 2 3]; set far 0}
+        }
+        lassign $column c0 c1
+        set left [expr {min($left, $c0 - 0.1)}]
+        set right [expr {max($right, $c1 + 0.1)}]
+        rect m2 $left [expr {$pair_y + $d0}] $right [expr {$pair_y + $d1}]
+        via2 [expr {$c0 + 0.1}] [expr {$pair_y + $d0 + 0.15}] [expr {$c1 - 0.1}] [expr {$pair_y + $d1 - 0.15}]
+        lassign $collector k0 k1
+        if {$far} {
+            # across the resistor row to the other half's collector
+            rect m3 $c0 [expr {-$k1}] $c1 [expr {$pair_y + $d1}]
+        } else {
+            rect m3 $c0 $k0 $c1 [expr {$pair_y + $d1}]
+            via2 [expr {$c0 + 0.1}] [expr {$k0 + 0.1}] [expr {$c1 - 0.1}] [expr {$k1 - 0.1}]
+        }
     }
 }
 
-# Vertical nets on third metal, joined to every track of their own net
-set bottom_y [expr {$resistor_y + 0.1}]
-dict for {net vx} $vertical_x {
-    set cx [expr {$vx + 0.3}]
-    set stops {}
-    foreach row [list $row1_y $row2_y] {
-        if {[dict exists $row_track $net]} {
-            lappend stops [expr {$row + [dict get $row_track $net] + 0.25}]
-        }
-    }
-    foreach bottom $gate_bottom {
-        if {[dict exists $gate_track $net]} {
-            lappend stops [expr {$bottom + [dict get $gate_track $net] + 0.25}]
-        }
-    }
-    if {[dict exists $pad_track $net]} {
-        lappend stops [expr {$resistor_y + [dict get $pad_track $net] + 0.225}]
-    }
-    set low [tcl::mathfunc::min {*}$stops]
-    set high [tcl::mathfunc::max {*}$stops]
-    rect m3 $vx [expr {$low - 0.3}] [expr {$vx + 0.6}] [expr {$high + 0.3}]
-    foreach stop $stops {
-        via2 $cx $stop
+# Collector joins of the middle units of the other half: their columns end on this collector
+proc collector_landings {} {
+    global cross_x collector
+    lassign $collector k0 k1
+    foreach {c0 c1} $cross_x {
+        # the turned copy's crossing column arrives at minus this x
+        via2 [expr {-$c1 + 0.1}] [expr {$k0 + 0.1}] [expr {-$c0 - 0.1}] [expr {$k1 - 0.1}]
     }
 }
 
-# Substrate guard ring on vss
-set ring_bottom [expr {$resistor_y - 2.0}]
-set ring_top [expr {$top_y + 1.5}]
+# Upper heads of the resistor row in the current half
+proc resistor_heads {} {
+    global resistor_roles head_band collector vss_x
+    lassign $head_band b0 b1
+    lassign $collector k0 k1
+    set index 0
+    set group {}
+    foreach role $resistor_roles {
+        # the turned copy sees the row from the other end with the sides swapped: same roles
+        set x [resistor_x $index]
+        switch $role {
+            n {
+                # 0.5 mA a load: via1 array of six cuts to the collector
+                via1 [expr {$x - 1.2}] [expr {$k0 + 0.17}] [expr {$x + 1.2}] [expr {$k1 - 0.17}]
+            }
+            p {
+                # vdd, 0.5 mA: via1 six cuts, via2 and via3 four cuts to the vdd strap
+                via1 [expr {$x - 0.55}] [expr {$b0 + 0.09}] [expr {$x + 0.55}] [expr {$b1 - 0.09}]
+                via23 [expr {$x - 0.75}] [expr {$b0 + 0.1}] [expr {$x + 0.75}] [expr {$b1 - 0.1}]
+            }
+            r {
+                lappend group $x
+                via1 [expr {$x - 1.2}] [expr {$b0 + 0.09}] [expr {$x + 1.2}] [expr {$b1 - 0.09}]
+            }
+            X {
+                via1 [expr {$x - 1.0}] [expr {$b0 + 0.09}] [expr {$x + 1.0}] [expr {$b1 - 0.09}]
+                lassign $vss_x v0 v1
+                via2 [expr {$v0 + 0.15}] [expr {$b0 + 0.1}] [expr {$v1 - 0.15}] [expr {$b1 - 0.1}]
+            }
+            D {
+                # end dummy: both heads to the ring on first metal
+                global ring_x
+                set outer [expr {$x < 0 ? -$ring_x : $ring_x}]
+                rect m1 [expr {min($x, $outer)}] 1.1 [expr {max($x, $outer)}] 3.145
+            }
+        }
+        incr index
+    }
+    # collector over the load heads and the units' drops
+    rect m2 [expr {[resistor_x 1] - 1.425}] $k0 [expr {[resistor_x 12] + 1.425}] $k1
+    # degeneration heads joined under the tail columns
+    foreach {x0 x1} [list [lindex $group 0] [lindex $group 2] [lindex $group 3] [lindex $group 5]] {
+        rect m2 [expr {$x0 - 1.35}] $b0 [expr {$x1 + 1.35}] $b1
+    }
+}
+
+# Third-metal columns of the tails and sources in the current half
+proc source_columns {} {
+    global gap_tail gap_tailr gap_tail_right gap_tailr_right head_band tail_y tail_tracks
+    lassign $head_band b0 b1
+    foreach {column net} [list $gap_tail tail $gap_tail_right tail $gap_tailr tailr $gap_tailr_right tailr] {
+        lassign $column c0 c1
+        lassign [dict get $tail_tracks $net] t0 t1
+        if {$net eq "tail"} {
+            set low $b0
+        } else {
+            set low [expr {-$b1}]
+        }
+        rect m3 $c0 $low $c1 [expr {$tail_y + $t1}]
+        # 0.75 mA from the tail strip: six via2 cuts at each end
+        via2 [expr {$c0 + 0.15}] [expr {$tail_y + $t0 + 0.1}] [expr {$c1 - 0.15}] [expr {$tail_y + $t1 - 0.1}]
+        via2 [expr {$c0 + 0.15}] [expr {$low + 0.1}] [expr {$c0 + 0.15 + ($c1 - $c0 - 0.3)}] [expr {$low + $b1 - $b0 - 0.1}]
+    }
+}
+
+# Tail strip of the current half: both tails, drain columns ABBA along it
+proc tail_strip {} {
+    global tail_cell tail_fingers tail_pitch tail_y tail_tracks bias_track bias_x ring_x vss_x turn
+    set name [expr {$turn > 0 ? "tail_upper" : "tail_lower"}]
+    puts "splitter: placing $name"
+    place $tail_cell $name 0 $tail_y
+    write_fingers $name 0 $tail_y $tail_fingers $tail_pitch 0.5 5
+    set column0 [expr {-$tail_fingers / 2.0 * $tail_pitch}]
+    set finger0 [expr {-($tail_fingers - 1) / 2.0 * $tail_pitch}]
+    set top [expr {$tail_y + 2.5}]
+    for {set column 0} {$column <= $tail_fingers} {incr column} {
+        set x [expr {$column0 + $column * $tail_pitch}]
+        if {$column % 2 || $column == 0 || $column == $tail_fingers} {
+            set net vss
+        } else {
+            set net [lindex {tail tailr tailr tail} [expr {(($column - 2) / 2) % 4}]]
+        }
+        lassign [dict get $tail_tracks $net] t0 t1
+        # 42 uA a column: one via1 cut, two on vss
+        via1 [expr {$x - 0.13}] [expr {$tail_y + $t0 + 0.15}] [expr {$x + 0.13}] [expr {$tail_y + $t1 - 0.15}]
+    }
+    # row tracks; vss runs on to the ring
+    dict for {net span} $tail_tracks {
+        lassign $span t0 t1
+        if {$net eq "vss"} {
+            rect m2 [expr {-$ring_x - 0.5}] [expr {$tail_y + $t0}] [expr {$ring_x + 0.5}] [expr {$tail_y + $t1}]
+        } else {
+            rect m2 [expr {$column0 + 2 * $tail_pitch - 0.2}] [expr {$tail_y + $t0}] \
+                [expr {$column0 + 72 * $tail_pitch + 0.2}] [expr {$tail_y + $t1}]
+        }
+    }
+    # vss track onto the ring: 1.5 mA at most, via1 arrays of twelve cuts a side
+    lassign [dict get $tail_tracks vss] t0 t1
+    foreach x [list [expr {-$ring_x - 0.4}] [expr {$ring_x + 0.4}]] {
+        via1 [expr {$x - 0.13}] [expr {$tail_y + $t0 + 0.15}] [expr {$x + 0.13}] [expr {$tail_y + $t1 - 0.15}]
+    }
+    # vss track to the fourth-metal strap: stacks every 4 um, 0.1 mA each
+    foreach x {-26 -22 -18 -14 -10 -6 6 10 14 18 22 26} {
+        via23 [expr {$x - 0.6}] [expr {$tail_y + $t0 + 0.2}] [expr {$x + 0.6}] [expr {$tail_y + $t1 - 0.2}]
+    }
+    # 1.5 mA from the centre column into the track and the strap: twelve via2 and via3 cuts
+    lassign $vss_x v0 v1
+    via23 [expr {$v0 + 0.15}] [expr {$tail_y + $t0 + 0.2}] [expr {$v1 - 0.15}] [expr {$tail_y + $t1 - 0.2}]
+    # vss strap on fourth metal, 1.5 mA fed from the centre: 5 um wide
+    rect m4 [expr {$column0}] [expr {$tail_y - 2.5}] [expr {-$column0}] [expr {$tail_y + 2.5}]
+
+    # dummies: gate pad to the outer column on first metal
+    set x $finger0
+    rect m1 [expr {$x - 0.51}] [expr {$top - 0.1}] [expr {$x + 0.0}] [expr {$top + 0.39}]
+    set x [expr {$finger0 + ($tail_fingers - 1) * $tail_pitch}]
+    rect m1 [expr {$x - 0.0}] [expr {$top - 0.1}] [expr {$x + 0.51}] [expr {$top + 0.39}]
+    # gate strip over the top pads of fingers 1 to 72, to the vbn track
+    lassign $bias_track v0 v1
+    set left [expr {$finger0 + $tail_pitch - 0.23}]
+    set right [expr {$finger0 + 72 * $tail_pitch + 0.23}]
+    rect m1 $left [expr {$top + 0.16}] $right [expr {$top + 0.39}]
+    for {set x -24.0} {$x <= 24.0} {set x [expr {$x + 8.0}]} {
+        rect m1 [expr {$x - 0.16}] [expr {$top + 0.16}] [expr {$x + 0.16}] [expr {$v1 - 0.05}]
+        via1 [expr {$x - 0.13}] [expr {$v0 + 0.1}] [expr {$x + 0.13}] [expr {$v1 - 0.1}]
+    }
+    rect m2 [expr {-$ring_x + 0.3}] $v0 [expr {$ring_x - 0.3}] $v1
+    # vbn columns at both edges, down to the centre line
+    lassign $bias_x b0 b1
+    foreach {c0 c1} [list $b0 $b1 [expr {-$b1}] [expr {-$b0}]] {
+        rect m3 $c0 0 $c1 $v1
+        via2 [expr {$c0 + 0.1}] [expr {$v0 + 0.05}] [expr {$c1 - 0.1}] [expr {$v1 - 0.05}]
+    }
+}
+
+# Gate tracks, input columns and the tap strip of the current half
+proc gate_tracks {} {
+    global lower_gates upper_gates input_x unit_x ring_x tap_y ring_width
+    lassign $input_x i0 i1
+    foreach tracks [list $lower_gates $upper_gates] {
+        # inp reaches the left column, inn the right one
+        lassign [dict get $tracks inp] g0 g1
+        rect m2 $i0 $g0 [expr {[lindex $unit_x 3] + 3.0}] $g1
+        via2 [expr {$i0 + 0.1}] [expr {$g0 + 0.05}] [expr {$i1 - 0.1}] [expr {$g1 - 0.05}]
+        lassign [dict get $tracks inn] g0 g1
+        rect m2 [expr {[lindex $unit_x 1] - 3.0}] $g0 [expr {-$i0}] $g1
+        via2 [expr {-$i1 + 0.1}] [expr {$g0 + 0.05}] [expr {-$i0 - 0.1}] [expr {$g1 - 0.05}]
+    }
+    lassign [dict get $upper_gates inp] g0 g1
+    rect m3 $i0 0 $i1 $g1
+    lassign [dict get $upper_gates inn] g0 g1
+    rect m3 [expr {-$i1}] 0 [expr {-$i0}] $g1
+    # substrate tap strip between the pair and the tail strip, joined to the ring
+    lassign $tap_y y0 y1
+    set x0 [expr {-$ring_x - $ring_width}]
+    set x1 [expr {$ring_x + $ring_width}]
+    rect psd $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y1 - 0.165}]
+}
+
+# Both halves
+foreach turn {1 -1} {
+    pair_row
+    collector_landings
+    resistor_heads
+    source_columns
+    tail_strip
+    gate_tracks
+}
+set turn 1
+
+# Shared: vss column down the centre, vdd strap over the resistor row, substrate ring
+# vss: 1.5 mA each way from the centre, 2.5 um of third metal
+lassign $vss_x v0 v1
+lassign [dict get $tail_tracks vss] t0 t1
+rect m3 $v0 [expr {-$tail_y - $t1}] $v1 [expr {$tail_y + $t1}]
+# vdd: 3 mA, 1.5 mA each way from the centre, 5.8 um of fourth metal
+rect m4 [expr {[resistor_x 0] - 1.0}] -2.9 [expr {[resistor_x 14] + 1.0}] 2.9
+
+set ring_outer [expr {$ring_x + $ring_width}]
+set ring_top [expr {$ring_y + $ring_width}]
 foreach {x1 y1 x2 y2} [list \
-    $ring_left $ring_bottom [expr {$ring_right + 0.6}] [expr {$ring_bottom + 0.6}] \
-    $ring_left [expr {$ring_top - 0.6}] [expr {$ring_right + 0.6}] $ring_top \
-    $ring_left $ring_bottom [expr {$ring_left + 0.6}] $ring_top \
-    $ring_right $ring_bottom [expr {$ring_right + 0.6}] $ring_top] {
+    -$ring_outer -$ring_top $ring_outer -$ring_y \
+    -$ring_outer $ring_y $ring_outer $ring_top \
+    -$ring_outer -$ring_top -$ring_x $ring_top \
+    $ring_x -$ring_top $ring_outer $ring_top] {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
 }
 foreach {x1 y1 x2 y2} [list \
-    [expr {$ring_left + 0.215}] [expr {$ring_bottom + 0.215}] [expr {$ring_right + 0.385}] [expr {$ring_bottom + 0.385}] \
-    [expr {$ring_left + 0.215}] [expr {$ring_top - 0.385}] [expr {$ring_right + 0.385}] [expr {$ring_top - 0.215}] \
-    [expr {$ring_left + 0.215}] [expr {$ring_bottom + 0.215}] [expr {$ring_left + 0.385}] [expr {$ring_top - 0.215}] \
-    [expr {$ring_right + 0.215}] [expr {$ring_bottom + 0.215}] [expr {$ring_right + 0.385}] [expr {$ring_top - 0.215}]] {
-    rect psc $x1 $y1 $x2 $y2
-    rect viali $x1 $y1 $x2 $y2
+    -$ring_outer -$ring_top $ring_outer -$ring_y \
+    -$ring_outer $ring_y $ring_outer $ring_top \
+    -$ring_outer -$ring_top -$ring_x $ring_top \
+    $ring_x -$ring_top $ring_outer $ring_top] {
+    rect psc [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
+    rect viali [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
 }
-foreach row [list $row1_y $row2_y] {
-    set y [expr {$row + [dict get $row_track vss] + 0.25}]
-    via1 [expr {$ring_left + 0.3}] $y
-    via1 [expr {$ring_right + 0.3}] $y
-}
-set y [expr {$resistor_y + [dict get $pad_track vss] + 0.225}]
-via1 [expr {$ring_left + 0.3}] $y
-via1 [expr {$ring_right + 0.3}] $y
 
 # Port labels on metal
 proc port_label {name layer x1 y1 x2 y2 number} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name c $layer
     port make $number
 }
-set number 0
-foreach net {inp inn outp outn} {
-    set vx [dict get $vertical_x $net]
-    set vy [expr {$row1_y + 3.0}]
-    port_label $net metal3 $vx $vy [expr {$vx + 0.6}] [expr {$vy + 0.6}] [incr number]
-}
-set y [expr {[lindex $gate_bottom 2] + [dict get $gate_track vbn]}]
-port_label vbn metal2 1.0 $y 2.0 [expr {$y + 0.5}] [incr number]
-set y [expr {$resistor_y + [dict get $pad_track vdd]}]
-port_label vdd metal2 $resistor_x $y [expr {$resistor_x + 1.0}] [expr {$y + 0.45}] [incr number]
-port_label vss metal1 $ring_left $ring_bottom [expr {$ring_left + 0.6}] [expr {$ring_bottom + 2.0}] [incr number]
+lassign $input_x i0 i1
+port_label inp metal3 $i0 -0.3 $i1 0.3 1
+port_label inn metal3 [expr {-$i1}] -0.3 [expr {-$i0}] 0.3 2
+lassign $drop_x d0 d1
+port_label outn metal3 $d0 4.0 $d1 4.6 3
+port_label outp metal3 [expr {-$d1}] -4.6 [expr {-$d0}] -4.0 4
+lassign $bias_x b0 b1
+port_label vbn metal3 $b0 -0.3 $b1 0.3 5
+port_label vdd metal4 -0.5 -0.5 0.5 0.5 6
+port_label vss metal3 -0.5 8.0 0.5 8.6 7
+
+close $fingers
 
 # Check and write
 select top cell
@@ -281,6 +502,11 @@ drc check
 drc catchup
 set errors [drc list count total]
 puts "splitter: Magic DRC errors $errors"
+if {$errors > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts "splitter: DRC $why at [lrange [lindex $boxes 0] 0 3]"
+    }
+}
 gds write splitter.gds
 puts "splitter: wrote splitter.gds"
 quit -noprompt
