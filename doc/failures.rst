@@ -170,3 +170,59 @@ Offset loop weak at gain code 0 when hot
    The loop's gain follows the VGA's gain, so at gain code 0 at ff, 1.62 V, 85 C with low poly it
    falls to -0.45 dB and the loop has no crossover; the offset there is cancelled by only about
    half. Not fixed; listed in ``signoff/pending``.
+
+Splitter layout, second drawing
+-------------------------------
+
+Splitter gain lost to wire resistance
+   With wire resistance extracted, the first drawing gave 0.65, -0.19 and 0.35 dB at 1.5 GHz at
+   tt, ss_hot and ss_cold against the 0.5 dB minimum (2.19, 1.19 and 1.85 dB with capacitance
+   only). Single via2 cuts on 0.45 um tracks added to the 67 ohm degeneration (1.39 dB), and the
+   resistance of vss cut both tails by 16 to 19 %. Fix: the degeneration units sit between the
+   source columns of the pair units above and below them, every strap and via array is sized
+   from the current limits, and vdd and vss come in on fourth- and third-metal straps fed from
+   the centre. With wire resistance the gain is now 2.06, 1.14, 1.75 and 3.35 dB at tt, ss_hot,
+   ss_cold and ff_cold (``signoff sim sweeps/layout_rc.toml splitter``, extracted layout).
+
+Outputs coupled unequally
+   The outputs were equal in length but not in coupling: outp to tail 12.5 fF against outn to
+   tailr 6.3 fF, inp to outp 2.4 fF against inn to outn 0.4 fF, and full-length source and drain
+   metal put 42 fF from outn to tail. Fix: the lower half is the upper half turned by 180 degrees
+   with the sides swapped, so each coupling of one side equals its image (outn to tail and outp
+   to tailr 22.4 fF, inp to outn and inn to outp 5.7 fF, capacitance extraction), and the pair's
+   columns keep first metal only where their tracks cross. Putting inn's track next to the load
+   collector rather than inp's took 2.5 fF off inp to outn.
+
+Load centroids apart
+   The outn and outp loads' centroids were 10.5 um apart. Fix: loads and degeneration share one
+   row on the centre line, n p r r r p X n r r r n p between end dummies (X a dummy), whose loads
+   of each side have their centroid at the block's centre.
+
+Matched fingers in islands of their own
+   Each pair unit was a strip of ten fingers with no dummy in its diffusion, the dummies were
+   islands beside them, and each tail had strips of its own. Fix: each pair unit is one strip
+   with an end dummy at each end tied to its source, and both tails share two strips with their
+   drain columns ABBA. From the finger file, the mean 1/(SA+L/2)+1/(SB+L/2) is 0.891 per um on
+   both sides of the pair and 0.144 per um on both tails, and the stress run
+   (``sweeps/layout_stress.toml``) prints no output offset above 1e-9 mV.
+
+Turned pair strips lost their columns
+   The turned half first placed the same pair strip as the upper half. Its first metal sits at the
+   top of the source columns and the bottom of the drain columns, so in the turned copy the vias
+   landed where the strip had none, and LVS found 44 groups of transistors where the schematic
+   has 4. Fix: the turned half places the strip generated with the coverage turned.
+
+Stress run mixed up the tails
+   The stress script matches an unlabelled net of the layout to any unnamed net of the netlist,
+   so with tail and tailr unlabelled it gave the two tails 0.131 and 0.157 per um of mean stress
+   and printed 0.26 to 0.33 mV of output offset; with the block below the origin, Magic's names of
+   unlabelled nets carried negative coordinates, which the script did not take as unlabelled.
+   Fix: tail and tailr are labelled on third metal, and the cell's origin is the ring's lower
+   left corner.
+
+Unit swap hidden by the turned drawing
+   The first drawing's planted fault, one pair unit drawn on the other side of the quad, would be
+   drawn in both halves of the new drawing and so move one unit of each side: the netlist would
+   stay the same and LVS could not see it, though the common centroid would be lost. The planted fault is now a slip
+   that the strips invite: the far-end dummy's tie drawn at the bottom, where only the first
+   dummy's gate pad is, which shorts the last finger's gate to its source.

@@ -1,7 +1,7 @@
 # Splitter layout
 #
 # Run by Magic from build/layout (see the Makefile); writes splitter.gds and splitter.fingers
-# there. Lengths are in um, the block's centre at 0 0.
+# there. Lengths are in um from the block's centre.
 #
 # Rows from the top: tail strip, pair row ABBA, resistor row, pair row BAAB, tail strip. The
 # upper half is drawn once and again turned by 180 degrees with the sides swapped (inp and inn,
@@ -25,16 +25,19 @@ load splitter -silent
 snap internal
 
 # Geometry on the 5 nm grid, drawn through the current half's turn
+# The script works about the centre; the cell's origin is the ring's lower left corner, so that
+# Magic's names of unlabelled nets carry no negative coordinates.
 set turn 1
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 proc rect {layer x1 y1 x2 y2} {
-    global turn
+    global turn origin
     if {$turn < 0} {
         lassign [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] x1 y1 x2 y2
     }
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    lassign $origin ox oy
+    box [grid [expr {$x1 + $ox}]]um [grid [expr {$y1 + $oy}]]um [grid [expr {$x2 + $ox}]]um [grid [expr {$y2 + $oy}]]um
     paint $layer
 }
 
@@ -49,9 +52,10 @@ proc net {name} {
 
 # Place one generated device by its centre, named, in the current half's frame
 proc place {cell name x y} {
-    global turn
-    set x [grid [expr {$turn * $x}]]
-    set y [grid [expr {$turn * $y}]]
+    global turn origin
+    lassign $origin ox oy
+    set x [grid [expr {$turn * $x + $ox}]]
+    set y [grid [expr {$turn * $y + $oy}]]
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
     identify $name
@@ -85,10 +89,11 @@ proc via23 {x1 y1 x2 y2} {
 set fingers [open splitter.fingers w]
 puts $fingers "# splitter fingers: INSTANCE X0 Y0 X1 Y1 SA SB (um), written by layout/splitter.tcl"
 proc write_fingers {name x y nf pitch l w} {
-    global fingers turn
+    global fingers turn origin
+    lassign $origin ox oy
     set half_strip [expr {$nf * $pitch / 2.0 + 0.145}]
-    set cx [expr {$turn * $x}]
-    set cy [expr {$turn * $y}]
+    set cx [expr {$turn * $x + $ox}]
+    set cy [expr {$turn * $y + $oy}]
     for {set finger 0} {$finger < $nf} {incr finger} {
         set gx [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}]
         set x0 [expr {$gx - $l / 2.0}]
@@ -101,8 +106,8 @@ proc write_fingers {name x y nf pitch l w} {
 }
 
 # Devices
-# Pair strip: dummy, ten fingers, dummy. First metal of the source columns only at the top
-# quarter and of the drain columns only at the bottom quarter, where their tracks cross: at full
+# Pair strip: dummy, ten fingers, dummy. First metal of the source columns only in the top
+# third and of the drain columns only in the bottom third, where their tracks cross: at full
 # length the two ran side by side along every finger.
 set pair_pitch 0.48
 set pair_fingers 12
@@ -130,7 +135,7 @@ set gap_tail_right {12.8 14.8}
 set gap_tailr_right {10.4 12.4}
 # output columns: the end units drop to the resistor row, the middle units cross it
 set drop_x {-20.9 -19.9 16.75 17.75}
-set cross_x {-6.9 -6.3 1.75 2.35}
+set cross_x {-6.9 -6.3 1.65 2.25}
 set input_x {-23.4 -22.8}
 set bias_x {-31.1 -30.5}
 set vss_x {-1.25 1.25}
@@ -141,8 +146,10 @@ set ring_width 0.8
 set pair_y 7.9
 set tail_y 16.3
 set ring_y 20.4
+set origin [list [expr {$ring_x + $ring_width}] [expr {$ring_y + $ring_width}]]
 set collector {2.5 3.1}
 set head_band {1.3 2.15}
+# inn's track beside the load collector: outn beside inp's would add to inp's Miller load
 set lower_gates {inp {4.25 4.65} inn {3.55 3.95}}
 set upper_gates {inp {11.1 11.5} inn {11.8 12.2}}
 set pair_drain {-2.3 -1.3}
@@ -239,7 +246,7 @@ proc pair_row {} {
         set left [expr {min($left, $c0)}]
         set right [expr {max($right, $c1)}]
         rect m2 $left [expr {$pair_y + $s0}] $right [expr {$pair_y + $s1}]
-        # 0.375 mA a unit: four via2 cuts
+        # 0.375 mA a unit: eight via2 cuts
         via2 [expr {$c0 + 0.15}] [expr {$pair_y + $s0 + 0.15}] [expr {$c1 - 0.15}] [expr {$pair_y + $s1 - 0.15}]
 
         # drain track and its column to the collector on the resistor row
@@ -255,6 +262,7 @@ proc pair_row {} {
         set left [expr {min($left, $c0 - 0.1)}]
         set right [expr {max($right, $c1 + 0.1)}]
         rect m2 $left [expr {$pair_y + $d0}] $right [expr {$pair_y + $d1}]
+        # 0.375 mA: four via2 cuts onto a drop, two onto a crossing column
         via2 [expr {$c0 + 0.1}] [expr {$pair_y + $d0 + 0.15}] [expr {$c1 - 0.1}] [expr {$pair_y + $d1 - 0.15}]
         lassign $collector k0 k1
         if {$far} {
@@ -262,6 +270,7 @@ proc pair_row {} {
             rect m3 $c0 [expr {-$k1}] $c1 [expr {$pair_y + $d1}]
         } else {
             rect m3 $c0 $k0 $c1 [expr {$pair_y + $d1}]
+            # two via2 cuts onto the collector
             via2 [expr {$c0 + 0.1}] [expr {$k0 + 0.1}] [expr {$c1 - 0.1}] [expr {$k1 - 0.1}]
         }
     }
@@ -272,7 +281,8 @@ proc collector_landings {} {
     global cross_x collector
     lassign $collector k0 k1
     foreach {c0 c1} $cross_x {
-        # the turned copy's crossing column arrives at minus this x
+        # the turned copy's crossing column arrives at minus this x: one via2 cut, 0.375 mA of
+        # its 0.48 mA
         via2 [expr {-$c1 + 0.1}] [expr {$k0 + 0.1}] [expr {-$c0 - 0.1}] [expr {$k1 - 0.1}]
     }
 }
@@ -289,15 +299,16 @@ proc resistor_heads {} {
         set x [resistor_x $index]
         switch $role {
             n {
-                # 0.5 mA a load: via1 array of six cuts to the collector
+                # 0.5 mA a load: seven via1 cuts to the collector
                 via1 [expr {$x - 1.2}] [expr {$k0 + 0.17}] [expr {$x + 1.2}] [expr {$k1 - 0.17}]
             }
             p {
-                # vdd, 0.5 mA: via1 six cuts, via2 and via3 four cuts to the vdd strap
+                # vdd, 0.5 mA: six via1, two via2 and two via3 cuts to the vdd strap
                 via1 [expr {$x - 0.55}] [expr {$b0 + 0.09}] [expr {$x + 0.55}] [expr {$b1 - 0.09}]
-                via23 [expr {$x - 0.75}] [expr {$b0 + 0.1}] [expr {$x + 0.75}] [expr {$b1 - 0.1}]
+                via23 [expr {$x - 0.85}] [expr {$b0 + 0.1}] [expr {$x + 0.85}] [expr {$b1 - 0.1}]
             }
             r {
+                # degeneration carries signal current only: fourteen via1 cuts for resistance
                 lappend group $x
                 via1 [expr {$x - 1.2}] [expr {$b0 + 0.09}] [expr {$x + 1.2}] [expr {$b1 - 0.09}]
             }
@@ -336,7 +347,7 @@ proc source_columns {} {
             set low [expr {-$b1}]
         }
         rect m3 $c0 $low $c1 [expr {$tail_y + $t1}]
-        # 0.75 mA from the tail strip: six via2 cuts at each end
+        # 0.75 mA from the tail strip: eight via2 cuts there, four onto the degeneration heads
         via2 [expr {$c0 + 0.15}] [expr {$tail_y + $t0 + 0.1}] [expr {$c1 - 0.15}] [expr {$tail_y + $t1 - 0.1}]
         via2 [expr {$c0 + 0.15}] [expr {$low + 0.1}] [expr {$c0 + 0.15 + ($c1 - $c0 - 0.3)}] [expr {$low + $b1 - $b0 - 0.1}]
     }
@@ -360,7 +371,7 @@ proc tail_strip {} {
             set net [lindex {tail tailr tailr tail} [expr {(($column - 2) / 2) % 4}]]
         }
         lassign [dict get $tail_tracks $net] t0 t1
-        # 42 uA a column: one via1 cut, two on vss
+        # 42 uA a column: two via1 cuts, five on vss
         via1 [expr {$x - 0.13}] [expr {$tail_y + $t0 + 0.15}] [expr {$x + 0.13}] [expr {$tail_y + $t1 - 0.15}]
     }
     # row tracks; vss runs on to the ring
@@ -373,16 +384,17 @@ proc tail_strip {} {
                 [expr {$column0 + 72 * $tail_pitch + 0.2}] [expr {$tail_y + $t1}]
         }
     }
-    # vss track onto the ring: 1.5 mA at most, via1 arrays of twelve cuts a side
+    # vss track onto the ring at both ends, which carries only the taps: five via1 cuts
     lassign [dict get $tail_tracks vss] t0 t1
     foreach x [list [expr {-$ring_x - 0.4}] [expr {$ring_x + 0.4}]] {
         via1 [expr {$x - 0.13}] [expr {$tail_y + $t0 + 0.15}] [expr {$x + 0.13}] [expr {$tail_y + $t1 - 0.15}]
     }
-    # vss track to the fourth-metal strap: stacks every 4 um, 0.1 mA each
+    # vss track to the fourth-metal strap: stacks every 4 um, 0.1 mA each on four via2 and four
+    # via3 cuts
     foreach x {-26 -22 -18 -14 -10 -6 6 10 14 18 22 26} {
         via23 [expr {$x - 0.6}] [expr {$tail_y + $t0 + 0.2}] [expr {$x + 0.6}] [expr {$tail_y + $t1 - 0.2}]
     }
-    # 1.5 mA from the centre column into the track and the strap: twelve via2 and via3 cuts
+    # 1.5 mA from the centre column into the track and the strap: eight via2 and eight via3 cuts
     lassign $vss_x v0 v1
     via23 [expr {$v0 + 0.15}] [expr {$tail_y + $t0 + 0.2}] [expr {$v1 - 0.15}] [expr {$tail_y + $t1 - 0.2}]
     # vss strap on fourth metal, 1.5 mA fed from the centre: 5 um wide
@@ -478,7 +490,9 @@ foreach {x1 y1 x2 y2} [list \
 
 # Port labels on metal
 proc port_label {name layer x1 y1 x2 y2 number} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    global origin
+    lassign $origin ox oy
+    box [grid [expr {$x1 + $ox}]]um [grid [expr {$y1 + $oy}]]um [grid [expr {$x2 + $ox}]]um [grid [expr {$y2 + $oy}]]um
     label $name c $layer
     port make $number
 }
@@ -492,6 +506,13 @@ lassign $bias_x b0 b1
 port_label vbn metal3 $b0 -0.3 $b1 0.3 5
 port_label vdd metal4 -0.5 -0.5 0.5 0.5 6
 port_label vss metal3 -0.5 8.0 0.5 8.6 7
+# the sources' nets named too, so that a flat extraction tells the two sides apart
+foreach {net column} [list tail $gap_tail tailr $gap_tailr] {
+    lassign $column c0 c1
+    box [grid [expr {$c0 + [lindex $origin 0]}]]um [grid [expr {8.0 + [lindex $origin 1]}]]um \
+        [grid [expr {$c1 + [lindex $origin 0]}]]um [grid [expr {8.6 + [lindex $origin 1]}]]um
+    label $net c metal3
+}
 
 close $fingers
 
