@@ -499,6 +499,7 @@ proc port_label {name layer x1 y1 x2 y2 number} {
 lassign $input_x i0 i1
 port_label inp metal3 $i0 -0.3 $i1 0.3 1
 port_label inn metal3 [expr {-$i1}] -0.3 [expr {-$i0}] 0.3 2
+# outputs on the end units' drop columns, where no supply strap covers them
 lassign $drop_x d0 d1
 port_label outn metal3 $d0 4.0 $d1 4.6 3
 port_label outp metal3 [expr {-$d1}] -4.6 [expr {-$d0}] -4.0 4
