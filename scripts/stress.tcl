@@ -108,16 +108,36 @@ proc stress::finger_at {fingers x y} {
     return [lindex $found 0]
 }
 
+# Magic names an unlabelled net by a corner, n standing for a minus sign (a_n5559_n3760#)
 proc stress::unnamed {net} {
-    return [regexp {^a_\d+_\d+#$|/} $net]
+    return [regexp {^a_n?\d+_n?\d+#$|/} $net]
 }
 
 # Net of the layout against a net of the netlist
+# An unlabelled net takes the first netlist net that it matches and keeps it, so two unlabelled
+# nets can never stand for one netlist net, nor one for two.
 proc stress::same_net {layout netlist named} {
-    if {[stress::unnamed $layout]} {
-        return [expr {$netlist ni $named}]
+    upvar 1 pairing pairing
+    set netlist [string tolower $netlist]
+    if {![stress::unnamed $layout]} {
+        return [expr {[string tolower $layout] eq $netlist}]
     }
-    return [expr {[string tolower $layout] eq [string tolower $netlist]}]
+    if {[dict exists $pairing layout:$layout]} {
+        return [expr {[dict get $pairing layout:$layout] eq $netlist}]
+    }
+    return [expr {$netlist ni $named && ![dict exists $pairing netlist:$netlist]}]
+}
+
+# Record the pairing of unlabelled nets that a match used
+proc stress::pair_nets {layout_nets netlist_nets} {
+    upvar 1 pairing pairing
+    foreach layout $layout_nets netlist $netlist_nets {
+        set netlist [string tolower $netlist]
+        if {[stress::unnamed $layout] && ![dict exists $pairing layout:$layout]} {
+            dict set pairing layout:$layout $netlist
+            dict set pairing netlist:$netlist $layout
+        }
+    }
 }
 
 # Netlist text with sa and sb on every MOS line
@@ -137,6 +157,7 @@ proc stress::apply {fingers devices text} {
     }
 
     set output {}
+    set pairing {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -160,8 +181,13 @@ proc stress::apply {fingers devices text} {
                 && [stress::same_net $entry_gate $gate $named] && [stress::same_net $entry_bulk $bulk $named]} {
                 lassign $entry_terminals first second
                 lassign $terminals one two
-                if {([stress::same_net $first $one $named] && [stress::same_net $second $two $named])
-                    || ([stress::same_net $first $two $named] && [stress::same_net $second $one $named])} {
+                if {[stress::same_net $first $one $named] && [stress::same_net $second $two $named]} {
+                    stress::pair_nets [list $entry_gate $entry_bulk $first $second] [list $gate $bulk $one $two]
+                    set found $index
+                    break
+                }
+                if {[stress::same_net $first $two $named] && [stress::same_net $second $one $named]} {
+                    stress::pair_nets [list $entry_gate $entry_bulk $first $second] [list $gate $bulk $two $one]
                     set found $index
                     break
                 }

@@ -38,6 +38,14 @@ set reversed [join [lreverse [split $netlist \n]] \n]
 set result [stress::apply $fingers $devices $reversed]
 check "right finger found with the lines reversed" {[sa_of $result X0] eq {0.29 0.29}}
 
+# unlabelled nets, named by corners below the origin, each stand for one netlist net
+set tails [stress::read_ext [file join $cases tails.ext]]
+set tail_netlist [read_text [file join $cases tails.spice]]
+check "unlabelled nets with negative corners matched" {![catch {stress::apply $fingers $tails $tail_netlist} result]}
+check "the tail sink takes its own finger" {[sa_of $result X2] eq {0.29 0.29}}
+check "an unlabelled net that stands for two netlist nets fails" \
+    {[catch {stress::apply $fingers $tails [string map {"X2 tail vbn" "X2 tailr vbn"} $tail_netlist]}]}
+
 # wrong and garbled inputs fail
 check "a device outside every finger fails" {[catch {stress::apply [lrange $fingers 0 2] $devices $netlist}]}
 check "a netlist device with no extracted finger fails" {[catch {stress::apply $fingers [lrange $devices 0 2] $netlist}]}
