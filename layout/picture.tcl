@@ -7,7 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set layers [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-set limit 100000
+set limit 200000
 
 # Pick the cells
 if {[llength $argv] > 0} {
