@@ -218,7 +218,8 @@ Stress run mixed up the tails
    and printed 0.26 to 0.33 mV of output offset; with the block below the origin, Magic's names of
    unlabelled nets carried negative coordinates, which the script did not take as unlabelled.
    Fix: tail and tailr are labelled on third metal, and the cell's origin is the ring's lower
-   left corner.
+   left corner. The script now holds each unlabelled net to one netlist net, and reads Magic's
+   n as a minus sign, with a test of each.
 
 Unit swap hidden by the turned drawing
    The first drawing's planted fault, one pair unit drawn on the other side of the quad, would be
