@@ -1,23 +1,59 @@
 # Behavioural model bench
 #
 # Run by signoff once a corner: tclsh benches/model.tcl
-# One calibration transient finds the held code, then one deck of afe_core at that code runs an AC
-# sweep at every eq code (gain 4) and every gain code (eq 6), and one 752 MHz tone step at the eye
-# code. Each stage's response is fitted, the parameters are written to $SIGNOFF_DIR/model.par,
-# and the real-number model runs in Icarus. Figures are printed as "name = number".
+# One calibration transient finds the held code. One deck of afe_core at that code then runs an
+# AC sweep at every (eq, gain) pair that the model is used at, and a 752 MHz tone stepped in
+# amplitude at gain 0, eq 0. A deck of the equalizer loaded by the VGA steps the same tone at
+# each pair whose compression the model needs, and a deck of the VGA alone at their gain codes.
+# Each stage's response is fitted at each pair, each stage's limiter is fitted to its steps, the
+# parameters are written to
+# $SIGNOFF_DIR/model.par, and the real-number model runs in Icarus: agreement with the transistors
+# at every swept pair, 1-dB input and THD at gain 0, eq 0, and the eye at the eye code through the
+# bench cable. Figures are printed as "name = number".
 
 set tag model
 set extra_environment {SIGNOFF_CORNER}
 source [file join [pwd] benches core_decks.tcl]
 source [file join $root scripts model_fit.tcl]
+source [file join $root scripts eye.tcl]
 
 set eye_eq 6
 set eye_gain 4
+# pairs swept: every eq code at the gain of the model's eye record, every gain code at the eye's
+# eq code, and gain 0, eq 0 of the THD and compression rows
+set pairs {}
+foreach eq {0 1 2 3 4 5 6 7} {
+    lappend pairs [list $eq $eye_gain]
+}
+foreach gain {0 1 2 3 5 6 7} {
+    lappend pairs [list $eye_eq $gain]
+}
+lappend pairs {0 0}
+# Compression steps of the whole core at gain 0, eq 0: EMF amplitudes of the tone, which bracket
+# the chain's 1-dB input (139 to 170 mVpp at the pin over the corners, an EMF of about the same
+# number of volts) for the transistor figure. The preamplifier and splitter compress the same at
+# every pair (to 0.01 dB at all nine pairs of a tt run that stepped each), so their limiters are
+# fitted here once.
+set core_levels {0.12 0.15 0.18 0.24}
+# pairs that the model runs with large signals: the THD and compression rows, and the eye record
+set compression_pairs [list {0 0}]
+foreach eq {0 1 2 3 4 5 6 7} {
+    lappend compression_pairs [list $eq $eye_gain]
+}
+# The equalizer's compression follows the eq code and its load the gain code. Stepping the whole
+# core at every pair costs an operating point and a transient of the whole core each, so the
+# equalizer and the VGA it drives are stepped alone, driven differentially at the splitter's
+# output level; the first step is the small-signal reference.
+set ctle_levels {0.02 0.1 0.16 0.22}
+# The equalizer saturates before the VGA compresses at gain 0, so the VGA is stepped alone too,
+# at the equalizer's output level.
+set vga_levels [dict create 0 {0.05 0.35 0.5 0.65} $eye_gain {0.05 0.1 0.15 0.2}]
+# a stage whose largest step is compressed by less than this fails the bench
+set compression_floor_db 0.1
 # the compression tone sits on the AC grid, 6 dB of frequency below 1.5 GHz (751.8 MHz)
 set tone_frequency [format %.10g [expr {1.5e9 * pow(10.0, -6.0 / 20.0)}]]
-# EMF amplitude of the compression step, about 240 mVpp at the pin, where every stage is
-# between 0.5 and 2.5 dB compressed at tt
-set tone_levels {0.24}
+# 40 ps steps read the fundamentals' ratios within 0.03 % of 20 ps at tt
+set tone_step 40p
 # 20 points a decade from 9.46 MHz to 9.46 GHz land on 1.5 GHz (ngspice spreads the points
 # evenly between the ends, so the ends must be exactly three decades apart)
 set ac_start [format %.10g [expr {1.5e9 * pow(10.0, -44.0 / 20.0)}]]
@@ -42,14 +78,27 @@ set stage_nodes {
     ctle   {v(xcore.ctle_p) - v(xcore.ctle_n)}
     out    {v(outp) - v(outn)}
 }
+set saved "v(port) v(in) v(xcore.out) v(xcore.ref) v(xcore.split_p) v(xcore.split_n) v(xcore.ctle_p) v(xcore.ctle_n) v(outp) v(outn)"
 
-# Model stages: input node, output node, orders tried (zeros poles)
+# Model stages: input node, output node, orders tried (zeros poles), fitted once or at each pair
 set stages {
-    input    port   in     {{2 3} {1 2} {2 2}}
-    preamp   in     preamp {{3 4} {1 3} {2 3}}
-    splitter preamp split  {{3 3} {4 4} {2 3} {2 2}}
-    ctle     split  ctle   {{2 3} {3 4} {2 4} {1 2}}
-    vga      ctle   out    {{2 2} {1 2} {2 3}}
+    input    port   in     {{2 3} {1 2} {2 2}}           all
+    preamp   in     preamp {{3 4} {1 3} {2 3}}           all
+    splitter preamp split  {{3 3} {4 4} {2 3} {2 2}}     pair
+    ctle     split  ctle   {{2 3} {3 4} {2 4} {1 2}}     pair
+    vga      ctle   out    {{2 2} {1 2} {2 3}}           pair
+}
+
+# Setting name of a pair in the parameter file
+proc setting {pair} {
+    lassign $pair eq gain
+    return "eq${eq}_gain$gain"
+}
+
+# Control lines that set both codes
+proc pair_alters {pair} {
+    lassign $pair eq gain
+    return [join [list [code_alters eq $eq 3] [code_alters gain $gain 3]] \n]
 }
 
 # AC sweep of every stage node into one file
@@ -65,30 +114,66 @@ proc ac_lines {file} {
     return $lines
 }
 
-# Tone steps: fundamental of every stage node, Hann window over whole cycles after settling
-# The window keeps the slow settling of the pin's bias out of the fundamental.
-proc tone_lines {frequency levels} {
-    global stage_nodes
-    set period [expr {1.0 / $frequency}]
-    set start [expr {2 * $period}]
-    set stop [expr {5 * $period}]
-    set lines {}
+# Tone stepped in amplitude within one transient, the fundamental of each node at each step
+# The envelope source steps at whole periods, where the sine crosses zero. The first step settles
+# for two periods and each later one for one; the fundamental is read through a Hann window over
+# the next two, which keeps the slow settling of the pin's bias out of it. Prints
+# "PREFIX = LABEL LEVEL amplitude..." for each step.
+proc stepped_tone_lines {prefix label levels nodes saved} {
+    global tone_frequency tone_step
+    set period [expr {1.0 / $tone_frequency}]
+    set points {}
+    set windows {}
+    set start 0.0
     foreach level $levels {
-        lappend lines "alter @vport\[sin\] = \[ 0 $level $frequency \]" \
-            "tran 20p $stop 0 20p" \
-            "linearize v(port) v(in) v(xcore.out) v(xcore.ref) v(xcore.split_p) v(xcore.split_n) v(xcore.ctle_p) v(xcore.ctle_n) v(outp) v(outn)" \
-            "let window = (time ge $start)*0.5*(1 - cos(2*pi*(time - $start)/([expr {$stop - $start}])))"
+        set settle [expr {[llength $points] ? 1 : 2}]
+        set stop [expr {$start + ($settle + 2) * $period}]
+        lappend points [format "%.9e %g" [expr {[llength $points] ? $start + 1e-12 : 0.0}] $level] \
+            [format "%.9e %g" $stop $level]
+        lappend windows [list $level [expr {$start + $settle * $period}] $stop]
+        set start $stop
+    }
+    set lines [list "alter @venvelope\[pwl\] = \[ [join $points] \]" \
+                   "tran $tone_step [format %.9e $start] 0 $tone_step" "linearize $saved"]
+    foreach window $windows {
+        lassign $window level from to
+        lappend lines [format "let window = (time ge %.9e)*(time le %.9e)*0.5*(1 - cos(2*pi*(time - %.9e)/%.9e))" \
+                           $from $to $from [expr {$to - $from}]]
         set amplitudes {}
-        foreach {name expression} $stage_nodes {
+        foreach {name expression} $nodes {
             lappend lines \
-                "let c_$name = ($expression)*cos(2*pi*$frequency*time)*window" \
-                "let s_$name = ($expression)*sin(2*pi*$frequency*time)*window" \
+                "let c_$name = ($expression)*cos(2*pi*$tone_frequency*time)*window" \
+                "let s_$name = ($expression)*sin(2*pi*$tone_frequency*time)*window" \
                 "let a_$name = 2*sqrt(mean(c_$name)^2 + mean(s_$name)^2)/mean(window)"
             lappend amplitudes "\$&a_$name"
         }
-        lappend lines "echo \"tone = $level [join $amplitudes]\"" "destroy all"
+        lappend lines "echo \"$prefix = $label $level [join $amplitudes]\""
     }
     return $lines
+}
+
+# Steps printed under PREFIX with LABEL, as a list of {level amplitude...}
+proc read_steps {output prefix label count width} {
+    set steps {}
+    foreach {- fields} [regexp -all -inline -line "^$prefix = $label (.*\\S)\\s*$" $output] {
+        set values [regexp -all -inline {\S+} $fields]
+        if {[llength $values] != $width + 1} {
+            puts stderr "model: unreadable step '$prefix = $label $fields'"
+            exit 1
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                puts stderr "model: step value '$value' at $label is not a positive number"
+                exit 1
+            }
+        }
+        lappend steps $values
+    }
+    if {[llength $steps] != $count} {
+        puts stderr "model: $label gave [llength $steps] of $count steps"
+        exit 1
+    }
+    return $steps
 }
 
 # Points of one node ratio inside the fit band
@@ -149,11 +234,11 @@ proc best_fit {name frequencies values orders} {
     return $best
 }
 
-# Parameter lines of one fitted stage at one code
-proc parameter_lines {stage code fit} {
-    set lines [list [format "%s %d gain %.9g" $stage $code [dict get $fit gain]]]
+# Parameter lines of one fitted stage at one setting
+proc parameter_lines {stage setting fit} {
+    set lines [list [format "%s %s gain %.9g" $stage $setting [dict get $fit gain]]]
     foreach section [dict get $fit sections] {
-        lappend lines [format "%s %d section %.9g %.9g %.9g %.9g" $stage $code {*}$section]
+        lappend lines [format "%s %s section %.9g %.9g %.9g %.9g" $stage $setting {*}$section]
     }
     return $lines
 }
@@ -172,7 +257,7 @@ proc report_fit {label fit} {
                          [expr {$pole_q != 0 ? [format " Q %.2f" $pole_q] : ""}]]
         lappend sections "($text)"
     }
-    puts [format "model: fit %-14s orders %s, gain %+.4f, %s, residual %.3f dB %.2f deg" $label \
+    puts [format "model: fit %-22s orders %s, gain %+.4f, %s, residual %.3f dB %.2f deg" $label \
               [join [dict get $fit orders] /] [dict get $fit gain] [join $sections " "] \
               [dict get $fit worst_db] [dict get $fit worst_degrees]]
 }
@@ -195,6 +280,19 @@ proc run_model {name arguments} {
     return $output
 }
 
+# Fundamental gain of the model at one pin amplitude, 752 MHz
+proc model_tone_gain {eq gain amplitude} {
+    global parameter_path tone_frequency
+    set result [run_model tone_${eq}_${gain} [list +parameters=$parameter_path +eq=$eq +gain=$gain +drive=pin \
+        +tone_hz=$tone_frequency +tone_amplitude=$amplitude +settle=10e-9 +cycles=10 +harmonics=1]]
+    return [expr {[read_figure $result harmonic1_amplitude model] / [read_figure $result source_amplitude model]}]
+}
+
+# Gain change of the model from its 1 mV gain, in dB
+proc model_tone_change {eq gain small amplitude} {
+    return [expr {20.0 * log10([model_tone_gain $eq $gain $amplitude] / $small)}]
+}
+
 set started [clock milliseconds]
 proc elapsed {} {
     global started
@@ -205,70 +303,113 @@ set code [trim]
 puts "held_code = $code"
 puts "model: trim done at [elapsed]"
 
-# one deck: every eq code at gain 4, every gain code at eq 6, then the compression steps
-set lines [list "set wr_singlescale" "set wr_vecnames" \
-    "save v(port) v(in) v(xcore.out) v(xcore.ref) v(xcore.split_p) v(xcore.split_n) v(xcore.ctle_p) v(xcore.ctle_n) v(outp) v(outn)"]
-foreach eq {0 1 2 3 4 5 6 7} {
-    lappend lines [code_alters eq $eq 3] {*}[ac_lines [file join $directory ac_eq$eq.txt]]
+# one deck: AC at every pair, then the stepped tone at every compression pair
+# The port source is an AC source in series with a sine whose amplitude follows the envelope.
+set source [join [list \
+    "vport port port_tone dc 0 ac 1" \
+    "btone port_tone 0 v = v(envelope)*sin(2*pi*$tone_frequency*time)" \
+    "venvelope envelope 0 dc 0"] \n]
+set lines [list "set wr_singlescale" "set wr_vecnames" "save $saved v(xcore.vbn)"]
+foreach pair $pairs {
+    lappend lines [pair_alters $pair] {*}[ac_lines [file join $directory ac_[setting $pair].txt]]
 }
-lappend lines [code_alters eq $eye_eq 3]
-foreach gain {0 1 2 3 5 6 7} {
-    lappend lines [code_alters gain $gain 3] {*}[ac_lines [file join $directory ac_gain$gain.txt]]
-}
-lappend lines [code_alters gain $eye_gain 3] {*}[tone_lines $tone_frequency $tone_levels]
-set output [simulate model_blocks [core_deck "model block runs" $code $eye_eq $eye_gain \
-    "vport port 0 dc 0 ac 1 sin(0 0.01 750meg)" [join $lines \n]]]
+lappend lines [pair_alters {0 0}] {*}[stepped_tone_lines tone eq0_gain0 $core_levels $stage_nodes "$saved v(xcore.vbn)"] \
+    "let bias_vbn = v(xcore.vbn)\[0\]" \
+    "let bias_split = (v(xcore.split_p)\[0\] + v(xcore.split_n)\[0\])/2" \
+    "let bias_ctle = (v(xcore.ctle_p)\[0\] + v(xcore.ctle_n)\[0\])/2" \
+    "echo \"bias = \$&bias_vbn \$&bias_split \$&bias_ctle\"" "destroy all"
+set output [simulate model_blocks [core_deck "model block runs" $code $eye_eq $eye_gain $source [join $lines \n]]]
 puts "model: block deck done at [elapsed]"
+
+# the equalizer with its VGA, and the VGA alone, biased as in the core at the start of its tone
+if {![regexp -line {^bias = (\S+) (\S+) (\S+)\s*$} $output -> vbn split_level ctle_level]
+        || ![string is double -strict $vbn] || ![string is double -strict $split_level]
+        || ![string is double -strict $ctle_level]} {
+    puts stderr "model: the block deck printed no bias for the stage decks"
+    exit 1
+}
+proc stage_deck {title input_p input_n level instances pins} {
+    global vbn tone_frequency
+    set text [preamble $title]
+    append text "\n" [join [list \
+        "vbias vbn 0 $vbn" \
+        "venvelope envelope 0 dc 0" \
+        "binput_p $input_p 0 v = $level + 0.5*v(envelope)*sin(2*pi*$tone_frequency*time)" \
+        "binput_n $input_n 0 v = $level - 0.5*v(envelope)*sin(2*pi*$tone_frequency*time)" \
+        {*}$pins {*}$instances \
+        "xload outp outn slicer_load"] \n]
+    return $text
+}
+set ctle_nodes {split {v(split_p) - v(split_n)} ctle {v(ctle_p) - v(ctle_n)}}
+set text [stage_deck "equalizer and VGA, stepped tone" split_p split_n $split_level [list \
+    "* as in afe_core: the VGA's outputs cross, with the wire of each net" \
+    "xctle split_p split_n ctle_p ctle_n eq0 eq1 eq2 vbn vdd 0 ctle" \
+    "xvga ctle_p ctle_n outn outp gain0 gain1 gain2 vbn vdd 0 vga" \
+    "cw_split_p split_p 0 8f" "cw_split_n split_n 0 8f" "cw_ctle_p ctle_p 0 8f" "cw_ctle_n ctle_n 0 8f" \
+    "cw_outp outp 0 8f" "cw_outn outn 0 8f"] [list [code_pins eq 0 3] [code_pins gain 0 3]]]
+append text "\n.control\nsave v(split_p) v(split_n) v(ctle_p) v(ctle_n)"
+foreach pair $compression_pairs {
+    append text "\n" [join [list [pair_alters $pair] \
+        {*}[stepped_tone_lines ctle [setting $pair] $ctle_levels $ctle_nodes "v(split_p) v(split_n) v(ctle_p) v(ctle_n)"] \
+        "destroy all"] \n]
+}
+append text "\n.endc\n.end"
+set ctle_output [simulate model_ctle $text]
+puts "model: equalizer deck done at [elapsed]"
+
+set text [stage_deck "VGA alone, stepped tone" ctle_p ctle_n $ctle_level [list \
+    "* as in afe_core: the outputs cross, with their wire" \
+    "xvga ctle_p ctle_n outn outp gain0 gain1 gain2 vbn vdd 0 vga" \
+    "cw_outp outp 0 8f" "cw_outn outn 0 8f"] [list [code_pins gain 0 3]]]
+append text "\n.control\nsave v(ctle_p) v(ctle_n) v(outp) v(outn)"
+foreach gain [dict keys $vga_levels] {
+    append text "\n" [join [list [code_alters gain $gain 3] \
+        {*}[stepped_tone_lines vga $gain [dict get $vga_levels $gain] {ctle {v(ctle_p) - v(ctle_n)} out {v(outp) - v(outn)}} \
+                "v(ctle_p) v(ctle_n) v(outp) v(outn)"] "destroy all"] \n]
+}
+append text "\n.endc\n.end"
+set vga_output [simulate model_vga $text]
+puts "model: VGA deck done at [elapsed]"
 
 # read the sweeps
 set sweeps [dict create]
-foreach eq {0 1 2 3 4 5 6 7} {
-    if {[catch {model_fit::read_ac [file join $directory ac_eq$eq.txt]} data]} {
+foreach pair $pairs {
+    if {[catch {model_fit::read_ac [file join $directory ac_[setting $pair].txt]} data]} {
         puts stderr "model: $data"
         exit 1
     }
-    dict set sweeps eq$eq $data
+    dict set sweeps $pair $data
 }
-foreach gain {0 1 2 3 5 6 7} {
-    if {[catch {model_fit::read_ac [file join $directory ac_gain$gain.txt]} data]} {
-        puts stderr "model: $data"
-        exit 1
-    }
-    dict set sweeps gain$gain $data
-}
-dict set sweeps gain$eye_gain [dict get $sweeps eq$eye_eq]
+set eye_pair [list $eye_eq $eye_gain]
 
-# fit every stage at every code it has
+# fit every stage at every pair it is fitted at
 set parameters [list "# agrim front end model parameters, corner $env(SIGNOFF_CORNER), held code $code" \
     "# written by benches/model.tcl from this corner's AC sweeps and compression steps" \
     "time_step $time_step"]
 set fits [dict create]
-set worst 0.0
-foreach {stage from to orders} $stages {
-    switch $stage {
-        splitter - ctle { set codes {0 1 2 3 4 5 6 7}; set sweep_of eq }
-        vga             { set codes {0 1 2 3 4 5 6 7}; set sweep_of gain }
-        default         { set codes 0; set sweep_of eye }
-    }
-    foreach stage_code $codes {
-        set sweep [expr {$sweep_of eq "eye" ? "eq$eye_eq" : "$sweep_of$stage_code"}]
-        lassign [band_ratio [dict get $sweeps $sweep] $from $to] frequencies values
-        set fit [best_fit "$stage $sweep_of $stage_code" $frequencies $values $orders]
-        dict set fits $stage $stage_code $fit
-        report_fit "$stage $stage_code" $fit
-        lappend parameters {*}[parameter_lines $stage $stage_code $fit]
-        set label [expr {$sweep_of eq "eye" ? $stage : "${stage}_${sweep_of}$stage_code"}]
+set residuals {}
+foreach {stage from to orders form} $stages {
+    foreach pair [expr {$form eq "all" ? [list $eye_pair] : $pairs}] {
+        set name [expr {$form eq "all" ? "all" : [setting $pair]}]
+        lassign [band_ratio [dict get $sweeps $pair] $from $to] frequencies values
+        set fit [best_fit "$stage $name" $frequencies $values $orders]
+        dict set fits $stage $pair $fit
+        report_fit "$stage $name" $fit
+        lappend parameters {*}[parameter_lines $stage $name $fit]
+        set label [expr {$form eq "all" ? $stage : "${stage}_$name"}]
         puts [format "fit_%s_db = %.4f" $label [dict get $fit worst_db]]
-        set worst [expr {max($worst, abs([dict get $fit worst_db]))}]
+        lappend residuals $label [dict get $fit worst_db]
     }
 }
-puts [format "fit_worst_db = %.4f" $worst]
+lassign [model_fit::worst $residuals] worst_label worst_residual
+puts [format "fit_worst_db = %.4f" [expr {abs($worst_residual)}]]
+puts "model: worst fit is $worst_label"
 
-# equalizer peaking of each fitted code
+# equalizer peaking of each fitted code at the eye gain
 foreach eq {0 1 2 3 4 5 6 7} {
-    lassign [model_fit::peaking [dict get $fits ctle $eq]] peaking where
-    set boost [expr {20.0 * log10([model_fit::cabs [model_fit::response [dict get $fits ctle $eq] 1.5e9]]
-                                   / abs([dict get $fits ctle $eq gain]))}]
+    set fit [dict get $fits ctle [list $eq $eye_gain]]
+    lassign [model_fit::peaking $fit] peaking where
+    set boost [expr {20.0 * log10([model_fit::cabs [model_fit::response $fit 1.5e9]] / abs([dict get $fit gain]))}]
     puts [format "ctle_peaking_eq%d_db = %.3f" $eq [expr {max(0.0, $peaking)}]]
     # a code with no peak above its flat gain has no peak frequency
     if {$peaking > 0.1} {
@@ -277,47 +418,86 @@ foreach eq {0 1 2 3 4 5 6 7} {
     puts [format "ctle_boost_eq%d_db = %.3f" $eq $boost]
 }
 
-# compression: each stage's step nearest 1 dB, against the AC gain at the tone
-set steps [regexp -all -inline -line {^tone = (.*\S)\s*$} $output]
-if {[llength $steps] != 2 * [llength $tone_levels]} {
-    puts stderr "model: the block deck gave [expr {[llength $steps] / 2}] of [llength $tone_levels] compression steps"
+# Limiter of one stage from its steps, or the bench fails
+proc limiter {label amplitudes changes} {
+    global compression_floor_db
+    if {[catch {model_fit::limiter_fit $amplitudes $changes $compression_floor_db} fit]} {
+        puts stderr "model: $label: $fit"
+        exit 1
+    }
+    puts [format "model: %s limiter order %.2f, misses its steps by %.3f dB at most" $label \
+              [dict get $fit order] [dict get $fit residual_db]]
+    return $fit
+}
+
+# Gain changes of one stage over steps of {level from_amplitude to_amplitude}, from a small gain
+proc stage_changes {label steps small} {
+    set amplitudes {}
+    set changes {}
+    foreach step $steps {
+        lassign $step - amplitude output_amplitude
+        set change [expr {20.0 * log10($output_amplitude / $amplitude / $small)}]
+        lappend amplitudes $amplitude
+        lappend changes $change
+        puts [format "model: %s takes %.1f mV peak, gain %+.3f dB from small signal" $label \
+                  [expr {1e3 * $amplitude}] $change]
+    }
+    return [list $amplitudes $changes]
+}
+
+# preamplifier and splitter in the core at gain 0, eq 0, against the AC gain at the tone
+set node_names [dict keys $stage_nodes]
+set steps [read_steps $output tone eq0_gain0 [llength $core_levels] [llength $node_names]]
+set sweep [dict get $sweeps {0 0}]
+foreach {stage from to} {preamp in preamp splitter preamp split} {
+    set small [model_fit::cabs [ratio_at $sweep $from $to $tone_frequency]]
+    set from_index [expr {[lsearch $node_names $from] + 1}]
+    set to_index [expr {[lsearch $node_names $to] + 1}]
+    set stage_steps [lmap step $steps {list [lindex $step 0] [lindex $step $from_index] [lindex $step $to_index]}]
+    set fit [limiter $stage {*}[stage_changes $stage $stage_steps $small]]
+    puts [format "%s_one_db_mv = %.1f" $stage [expr {1e3 * [dict get $fit one_db]}]]
+    lappend parameters [format "%s all limit %.6g %.4f" $stage [dict get $fit scale] [dict get $fit order]]
+}
+
+# the chain on transistors at gain 0, eq 0
+set small [model_fit::cabs [ratio_at $sweep in out $tone_frequency]]
+set in_index [expr {[lsearch $node_names in] + 1}]
+set out_index [expr {[lsearch $node_names out] + 1}]
+set pins {}
+set losses {}
+foreach step $steps {
+    lappend pins [lindex $step $in_index]
+    lappend losses [expr {-20.0 * log10([lindex $step $out_index] / [lindex $step $in_index] / $small)}]
+}
+puts "model: transistor chain at eq0_gain0, pin amplitudes $pins V, losses $losses dB"
+if {[catch {model_fit::crossing $pins $losses} transistor_one_db]} {
+    puts stderr "model: transistor 1-dB input: $transistor_one_db"
     exit 1
 }
-set eye_sweep [dict get $sweeps eq$eye_eq]
-foreach {stage from to orders} $stages {
-    if {$stage eq "input"} continue
-    set small [model_fit::cabs [ratio_at $eye_sweep $from $to $tone_frequency]]
-    set from_index [lsearch [dict keys $stage_nodes] $from]
-    set to_index [lsearch [dict keys $stage_nodes] $to]
-    set chosen {}
-    foreach {- values} $steps {
-        set values [lrange $values 1 end]
-        if {[llength $values] != 6} {
-            puts stderr "model: unreadable compression step '$values'"
-            exit 1
-        }
-        foreach value $values {
-            if {![string is double -strict $value] || $value <= 0} {
-                puts stderr "model: compression amplitude '$value' is not a positive number"
-                exit 1
-            }
-        }
-        set amplitude [lindex $values $from_index]
-        set change [expr {20.0 * log10([lindex $values $to_index] / $amplitude / $small)}]
-        puts [format "model: %s takes %.1f mV peak, gain %+.3f dB from small signal" $stage \
-                  [expr {1e3 * $amplitude}] $change]
-        if {$change < -0.05 && ($chosen eq "" || abs($change + 1.0) < abs([lindex $chosen 1] + 1.0))} {
-            set chosen [list $amplitude $change]
-        }
-    }
-    if {$chosen eq ""} {
-        puts "model: $stage is not compressed by the largest step; it stays linear in the model"
-        lappend parameters "$stage 0 one_db 0"
-        continue
-    }
-    set one_db [model_fit::one_db_input {*}$chosen]
-    puts [format "%s_one_db_mv = %.1f" $stage [expr {1e3 * $one_db}]]
-    lappend parameters [format "%s 0 one_db %.6g" $stage $one_db]
+puts [format "transistor_one_db_mvpp = %.1f" [expr {2000.0 * $transistor_one_db}]]
+
+# equalizer at each compression pair, against its first step
+foreach pair $compression_pairs {
+    set steps [read_steps $ctle_output ctle [setting $pair] [llength $ctle_levels] 2]
+    lassign [lindex $steps 0] - small_in small_out
+    set fit [limiter "ctle at [setting $pair]" {*}[stage_changes "ctle at [setting $pair]" [lrange $steps 1 end] \
+                                                     [expr {$small_out / $small_in}]]]
+    puts [format "ctle_%s_one_db_mv = %.1f" [setting $pair] [expr {1e3 * [dict get $fit one_db]}]]
+    lappend parameters [format "ctle %s limit %.6g %.4f" [setting $pair] [dict get $fit scale] [dict get $fit order]]
+}
+
+# VGA alone at each gain code, against its first step
+set vga_limits [dict create]
+foreach gain [dict keys $vga_levels] {
+    set steps [read_steps $vga_output vga $gain [llength [dict get $vga_levels $gain]] 2]
+    lassign [lindex $steps 0] - small_in small_out
+    set fit [limiter "vga at gain $gain" {*}[stage_changes "vga alone at gain $gain" [lrange $steps 1 end] \
+                                               [expr {$small_out / $small_in}]]]
+    puts [format "vga_gain%d_one_db_mv = %.1f" $gain [expr {1e3 * [dict get $fit one_db]}]]
+    dict set vga_limits $gain [format "%.6g %.4f" [dict get $fit scale] [dict get $fit order]]
+}
+foreach pair $compression_pairs {
+    lappend parameters "vga [setting $pair] limit [dict get $vga_limits [lindex $pair 1]]"
 }
 
 # parameter file and model
@@ -332,21 +512,37 @@ if {[catch {exec iverilog -g2012 -o [file join $directory model.vvp] \
     exit 1
 }
 
-# agreement at 1.5 GHz, eye code and maximum eq
+# agreement at 1.5 GHz at every swept pair, small signal
 set agreements {}
-foreach eq [list $eye_eq 7] {
-    set transistor [model_fit::cabs [ratio_at [dict get $sweeps eq$eq] in out $agreement_frequency]]
-    set result [run_model tone_eq$eq [list +parameters=$parameter_path +eq=$eq +gain=$eye_gain +drive=pin \
-        +tone_hz=$agreement_frequency +tone_amplitude=0.5e-3 +settle=8e-9 +cycles=12 +harmonics=1]]
-    set gain [expr {[read_figure $result harmonic1_amplitude model] / [read_figure $result source_amplitude model]}]
-    set difference [expr {20.0 * log10($gain / $transistor)}]
-    puts [format "chain_transistor_eq%d_db = %.3f" $eq [expr {20.0 * log10($transistor)}]]
-    puts [format "chain_model_eq%d_db = %.3f" $eq [expr {20.0 * log10($gain)}]]
-    puts [format "agreement_eq%d_db = %.3f" $eq [expr {abs($difference)}]]
-    lappend agreements [expr {abs($difference)}]
+foreach pair $pairs {
+    lassign $pair eq gain
+    set transistor [ratio_at [dict get $sweeps $pair] in out $agreement_frequency]
+    set result [run_model agreement_[setting $pair] [list +parameters=$parameter_path +eq=$eq +gain=$gain +drive=pin \
+        +linear +tone_hz=$agreement_frequency +tone_amplitude=0.5e-3 +settle=8e-9 +cycles=6 +harmonics=1]]
+    set gain_model [expr {[read_figure $result harmonic1_amplitude model] / [read_figure $result source_amplitude model]}]
+    set difference [expr {20.0 * log10($gain_model / [model_fit::cabs $transistor])}]
+    set phase [expr {[read_figure $result harmonic1_phase_degrees model]
+                     - 180.0 / acos(-1.0) * atan2([lindex $transistor 1], [lindex $transistor 0])}]
+    set phase [expr {$phase - 360.0 * round($phase / 360.0)}]
+    puts [format "model: %s at 1.5 GHz, transistors %.3f dB, model %.3f dB, phase %+.2f degrees" [setting $pair] \
+              [expr {20.0 * log10([model_fit::cabs $transistor])}] [expr {20.0 * log10($gain_model)}] $phase]
+    puts [format "agreement_%s_db = %.3f" [setting $pair] [expr {abs($difference)}]]
+    lappend agreements [setting $pair] $difference
 }
-puts [format "agreement_db = %.3f" [tcl::mathfunc::max {*}$agreements]]
+lassign [model_fit::worst $agreements] worst_setting worst_difference
+puts [format "agreement_db = %.3f" [expr {abs($worst_difference)}]]
+puts "model: worst agreement at $worst_setting"
 puts "model: agreement done at [elapsed]"
+
+# 1-dB input at gain 0, eq 0 on the model, against the transistor steps above
+set small [model_tone_gain 0 0 1e-3]
+if {[catch {model_fit::one_db_search [list model_tone_change 0 0 $small] 0.01 0.4 2e-3} model_one_db]} {
+    puts stderr "model: 1-dB input on the model: $model_one_db"
+    exit 1
+}
+puts [format "model_one_db_mvpp = %.1f" [expr {2000.0 * $model_one_db}]]
+puts [format "one_db_difference_db = %.3f" [expr {abs(20.0 * log10($model_one_db / $transistor_one_db))}]]
+puts "model: compression done at [elapsed]"
 
 # THD of 100 mVpp at 100 MHz on the pin
 # The row is read at minimum gain and no equalization, the setting of the compression row and of
@@ -365,4 +561,34 @@ proc total_distortion {name eq gain} {
 }
 puts [format "thd_eye_code_pct = %.3f" [total_distortion thd_eye_code $eye_eq $eye_gain]]
 puts [format "thd_pct = %.3f" [total_distortion thd 0 0]]
+
+# eye at the eye code: PRBS7 launched at 100 mVpp through the bench cable, as the eye bench
+if {[catch {cable::read_parameters [file join $root cable belden1694a.par]} cable]
+        || [catch {model_fit::cable_lines $cable} result]} {
+    puts stderr "model: cable stage: [expr {[info exists result] ? $result : $cable}]"
+    exit 1
+}
+lassign $result cable_lines cable_loss
+set eye_parameters [file join $directory model_cable.par]
+set handle [open $eye_parameters w]
+puts $handle [join [concat $parameters $cable_lines] \n]
+close $handle
+set rate 3e9
+set first 254
+set bits 254
+set data [file join $directory prbs7.txt]
+set handle [open $data w]
+puts $handle [join [prbs7 [expr {$first + $bits + 4}]] \n]
+close $handle
+set trace [file join $directory model_eye.txt]
+run_model model_eye [list +parameters=$eye_parameters +eq=$eye_eq +gain=$eye_gain +drive=port +data=$data \
+    +rate=$rate +amplitude=0.2 +edge=100e-12 +trace_start=[expr {($first - 1) / $rate}] +trace=$trace]
+if {[catch {eye::measure $trace [expr {1.0 / $rate}] [expr {$first / $rate}] $bits $first} eye]} {
+    puts stderr "model: eye: $eye"
+    exit 1
+}
+file delete $trace
+puts [format "model: eye at eq %d, gain %d through %.2f dB of cable at 1.5 GHz" $eye_eq $eye_gain $cable_loss]
+puts [format "model_eye_height_mv = %.1f" [dict get $eye height_mv]]
+puts [format "model_eye_width_ui = %.3f" [dict get $eye width_ui]]
 puts "model: done at [elapsed]"

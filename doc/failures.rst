@@ -170,3 +170,40 @@ Offset loop weak at gain code 0 when hot
    The loop's gain follows the VGA's gain, so at gain code 0 at ff, 1.62 V, 85 C with low poly it
    falls to -0.45 dB and the loop has no crossover; the offset there is cancelled by only about
    half. Not fixed; listed in ``signoff/pending``.
+
+Behavioural model
+-----------------
+
+Agreement read at one gain code
+   The model fitted the equalizer at gain 4 only and was compared with the same sweeps, so its
+   agreement row read 0.03 dB while at gain 0, eq 6 it missed the transistors by 0.7 to 1.25 dB
+   and 5.5 to 6.8 degrees at 1.5 GHz: the VGA's input loads the equalizer differently at each
+   gain code. Fix: the splitter, equalizer and VGA are fitted at every (eq, gain) pair that the
+   bench sweeps, the model stops at a pair it does not hold, and the row is the worst over every
+   swept pair, each run in Icarus.
+
+Compression taken at the eye code for every code
+   Each stage kept one 1-dB input, read at eq 6, gain 4 and applied at every code, so the model's
+   chain compressed at 50 to 82 mVpp at gain 0, eq 0 against 139 to 170 mVpp on the p1db bench.
+   Fix: each stage's compression is fitted at the pair it is used at, from steps at two to four
+   levels, and a stage whose largest step is compressed by less than 0.1 dB fails the bench.
+
+VGA at gain 0 unreadable in the chain
+   At gain 0, eq 0 the equalizer saturates (0.275 V peak at its output) before the VGA compresses:
+   over the core's steps the VGA's gain rose by 0.08 dB instead of falling. Fix: the VGA is stepped
+   alone at the equalizer's output level up to 0.65 V peak, where it is 0.57 dB compressed at tt.
+
+Codes switched inside one transient
+   Stepping every pair inside one transient, with the code pins switched between steps, read the
+   chain 2 to 4 dB low one period after an eq switch: the equalizer's tail gates settle through
+   their switches and disturb vbn for nanoseconds. Stepping the whole core at all nine pairs
+   instead took 134 s of block deck at tt against 35 s. Fix: the core is stepped at gain 0, eq 0
+   alone (the preamplifier and splitter compressed alike to 0.01 dB at all nine pairs), and the
+   equalizer with its VGA is stepped at each pair in a deck of its own.
+
+Tanh too soft for the splitter and equalizer
+   With a tanh fitted to each stage's steps, the model's 1-dB input at gain 0, eq 0 was 139.4 mVpp
+   against 158.4 on the transistors in the same bench (1.11 dB, tt). A tanh loses gain as the square
+   of its input, the splitter and equalizer as its 2.5th to 2.7th power, so the tanh fitted to the
+   largest steps overstated the loss near the chain's 1-dB input. Fix: a limiter
+   x / (1 + |x/S|^N)^(1/N) whose order N is fitted with its scale.

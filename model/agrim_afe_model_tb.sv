@@ -1,12 +1,13 @@
 // agrim front end model testbench
 //
 // Tone mode (+tone_hz): a sine of +tone_amplitude (peak) for +settle seconds and then +cycles
-// whole periods; prints the fundamental of the source and of the output, and the output's
-// harmonics up to +harmonics, as "name = number".
+// whole periods; prints the fundamental of the source and of the output, the output's phase
+// against the source, and the output's harmonics up to +harmonics, as "name = number".
 // Data mode (+data=FILE, one bit a line): NRZ at +rate with +amplitude peak to peak and linear
 // edges of +edge (0 to 100 %, starting on the bit boundary, as the PRBS source of the eye bench),
 // and writes "time value" of the output from +trace_start to the end into +trace.
-// +eq and +gain set the codes; +drive=port takes the source as the port EMF, else the pin.
+// +eq and +gain set the codes; +drive=port takes the source as the port EMF, else the pin;
+// +linear (read by the model) leaves compression out.
 
 `timescale 1ps/1fs
 
@@ -96,6 +97,9 @@ module agrim_afe_model_tb;
                 end
             end
             $display("source_amplitude = %.9g", 2.0 * $sqrt(source_cosine ** 2 + source_sine ** 2) / (steps - first));
+            $display("harmonic1_phase_degrees = %.6f", 180.0 / PI *
+                     $atan2(cosine_sum[1] * source_sine - sine_sum[1] * source_cosine,
+                            sine_sum[1] * source_sine + cosine_sum[1] * source_cosine));
             for (int k = 1; k <= harmonics; k++)
                 $display("harmonic%0d_amplitude = %.9g", k, 2.0 * $sqrt(cosine_sum[k] ** 2 + sine_sum[k] ** 2) / (steps - first));
         end else if ($value$plusargs("data=%s", data_path)) begin

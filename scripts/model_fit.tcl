@@ -5,9 +5,15 @@
 # function of chosen orders, by Sanathanan-Koerner iteration on the relative error, and returns
 # it as a gain and a cascade of sections, each a real zero (or none) over a real pole or a pole
 # pair. model_fit::one_db_input turns one measured gain compression into the 1-dB input of a
-# tanh stage. Every proc raises an error on a missing, garbled or unfittable input.
+# tanh stage, and model_fit::limiter_fit fits a limiter of chosen sharpness to steps at several
+# levels.
+# model_fit::crossing reads a chain's 1-dB input from stepped levels, model_fit::one_db_search
+# finds it on the model, model_fit::worst picks the largest error of a set, and
+# model_fit::cable_lines writes the cable stage of the model. Every proc raises an error on a
+# missing, garbled or unfittable input.
 
 source [file join [file dirname [file normalize [info script]]] linear.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] cable cable.tcl]
 
 namespace eval model_fit {
     variable pi [expr {acos(-1.0)}]
@@ -466,4 +472,212 @@ proc model_fit::one_db_input {amplitude compression_db} {
     }
     set scale [expr {$amplitude / [tanh_amplitude [expr {pow(10.0, $compression_db / 20.0)}]]}]
     return [expr {$scale * [tanh_amplitude [expr {pow(10.0, -1.0 / 20.0)}]]}]
+}
+
+# Check that every value of a list is a number
+proc model_fit::numbers {values what} {
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "model_fit: $what '$value' is not a number"
+        }
+    }
+}
+
+# Fundamental gain of the limiter x -> x / (1 + |x|^order)^(1/order) for a sine of amplitude u
+# (in units of the limiter's scale), over its small-signal gain
+# The order sets how sharply it compresses: its gain falls as u^order while small.
+proc model_fit::limiter_gain {u order} {
+    variable pi
+    if {$u <= 0} {
+        return 1.0
+    }
+    set steps 200
+    set sum 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set x [expr {$u * sin($pi * ($k + 0.5) / $steps)}]
+        set sum [expr {$sum + $x / pow(1.0 + pow($x, $order), 1.0 / $order) * sin($pi * ($k + 0.5) / $steps)}]
+    }
+    return [expr {2.0 * $sum / $steps / $u}]
+}
+
+# Amplitude, in units of the scale, at which the limiter's fundamental gain falls to a ratio
+proc model_fit::limiter_amplitude {ratio order} {
+    if {![string is double -strict $ratio] || $ratio <= 0.0 || $ratio >= 1.0} {
+        error "model_fit: a gain ratio of '$ratio' is no compression"
+    }
+    set low 0.0
+    set high 1e3
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[limiter_gain $middle $order] > $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Limiter of a stage from steps at several levels
+# amplitudes are the stage's input amplitudes and changes its fundamental gain at each, in dB from
+# small signal. For each order from 1 to 8 (golden section) the scale is set so that the largest
+# compressed step is met exactly, and the order of least squared error in dB over the other steps
+# is kept. The largest step must be at least `floor` dB compressed, or the stage's compression is
+# too small to read and the fit fails. Returns a dict: scale (volts), order, one_db (peak volts)
+# and residual_db (largest miss of a step).
+proc model_fit::limiter_fit {amplitudes changes floor} {
+    if {[llength $amplitudes] != [llength $changes] || [llength $amplitudes] < 2} {
+        error "model_fit: need two or more amplitudes and gain changes in pairs"
+    }
+    numbers [concat $amplitudes $changes] "step value"
+    numbers [list $floor] "floor"
+    set steps [lsort -real -index 0 [lmap amplitude $amplitudes change $changes {list $amplitude $change}]]
+    foreach step $steps {
+        if {[lindex $step 0] <= 0} {
+            error "model_fit: amplitude [lindex $step 0] is not positive"
+        }
+    }
+    lassign [lindex $steps end] largest largest_change
+    if {$largest_change > -$floor} {
+        error [format "model_fit: %.3f dB at the largest step (%.4g V) is too small to read as compression (%.2f dB needed)" \
+                   $largest_change $largest $floor]
+    }
+    set ratio [expr {pow(10.0, $largest_change / 20.0)}]
+    set cost [list apply {{steps largest ratio order} {
+        set scale [expr {$largest / [model_fit::limiter_amplitude $ratio $order]}]
+        set sum 0.0
+        foreach step $steps {
+            lassign $step amplitude change
+            set miss [expr {20.0 * log10([model_fit::limiter_gain [expr {$amplitude / $scale}] $order]) - $change}]
+            set sum [expr {$sum + $miss * $miss}]
+        }
+        return $sum
+    }} $steps $largest $ratio]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set low 1.0
+    set high 8.0
+    set a [expr {$high - $golden * ($high - $low)}]
+    set b [expr {$low + $golden * ($high - $low)}]
+    set cost_a [{*}$cost $a]
+    set cost_b [{*}$cost $b]
+    for {set i 0} {$i < 25} {incr i} {
+        if {$cost_a < $cost_b} {
+            set high $b
+            set b $a
+            set cost_b $cost_a
+            set a [expr {$high - $golden * ($high - $low)}]
+            set cost_a [{*}$cost $a]
+        } else {
+            set low $a
+            set a $b
+            set cost_a $cost_b
+            set b [expr {$low + $golden * ($high - $low)}]
+            set cost_b [{*}$cost $b]
+        }
+    }
+    set order [expr {0.5 * ($low + $high)}]
+    set scale [expr {$largest / [limiter_amplitude $ratio $order]}]
+    set residual 0.0
+    foreach step $steps {
+        lassign $step amplitude change
+        set miss [expr {20.0 * log10([limiter_gain [expr {$amplitude / $scale}] $order]) - $change}]
+        if {abs($miss) > abs($residual)} {
+            set residual $miss
+        }
+    }
+    return [dict create scale $scale order $order residual_db $residual \
+                one_db [expr {$scale * [limiter_amplitude [expr {pow(10.0, -1.0 / 20.0)}] $order]}]]
+}
+
+# Input at which a chain's gain has fallen 1 dB, from steps at several levels
+# losses are in dB below small signal (positive for compression). The 1-dB input is interpolated
+# between the two steps around it linearly in the square of the amplitude, which is exact for a
+# loss that grows with the square of the input. It fails unless a step lies on each side.
+proc model_fit::crossing {amplitudes losses} {
+    if {[llength $amplitudes] != [llength $losses] || [llength $amplitudes] < 2} {
+        error "model_fit: need two or more amplitudes and losses in pairs"
+    }
+    numbers [concat $amplitudes $losses] "step value"
+    set steps [lsort -real -index 0 [lmap amplitude $amplitudes loss $losses {list $amplitude $loss}]]
+    if {[lindex $steps 0 0] <= 0} {
+        error "model_fit: amplitude [lindex $steps 0 0] is not positive"
+    }
+    if {[lindex $steps 0 1] >= 1.0} {
+        error [format "model_fit: the smallest step (%.4g) is already %.2f dB down; no step lies below 1 dB" \
+                   [lindex $steps 0 0] [lindex $steps 0 1]]
+    }
+    set previous [lindex $steps 0]
+    foreach step [lrange $steps 1 end] {
+        lassign $previous a0 l0
+        lassign $step a1 l1
+        if {$l1 >= 1.0} {
+            set square [expr {$a0 * $a0 + ($a1 * $a1 - $a0 * $a0) * (1.0 - $l0) / ($l1 - $l0)}]
+            return [expr {sqrt($square)}]
+        }
+        set previous $step
+    }
+    error [format "model_fit: the largest step (%.4g) is only %.2f dB down; no step lies past 1 dB" \
+               [lindex $steps end 0] [lindex $steps end 1]]
+}
+
+# Amplitude at which a gain change reaches -1 dB, by bisection
+# command is called with an amplitude appended and returns the gain change in dB from small
+# signal; it must be above -1 dB at low and at or below it at high.
+proc model_fit::one_db_search {command low high {tolerance 1e-4}} {
+    numbers [list $low $high] "search bound"
+    if {$low <= 0 || $high <= $low} {
+        error "model_fit: search bounds $low and $high are not rising positive amplitudes"
+    }
+    set change_low [{*}$command $low]
+    set change_high [{*}$command $high]
+    numbers [list $change_low $change_high] "gain change"
+    if {$change_low <= -1.0 || $change_high > -1.0} {
+        error [format "model_fit: the gain changes by %.3f dB at %.4g and %.3f dB at %.4g, which do not bracket -1 dB" \
+                   $change_low $low $change_high $high]
+    }
+    while {$high - $low > $tolerance * $high} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set change [{*}$command $middle]
+        numbers [list $change] "gain change"
+        if {$change > -1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Name and value of the largest magnitude in a list of name value pairs
+# A tie keeps the first.
+proc model_fit::worst {pairs} {
+    if {[llength $pairs] < 2 || [llength $pairs] % 2} {
+        error "model_fit: need name and value pairs to pick the worst"
+    }
+    set worst {}
+    foreach {name value} $pairs {
+        numbers [list $value] "value of $name"
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
+}
+
+# Cable stage of the model for a cable parameter dict (cable/cable.tcl), length included
+# Returns the parameter lines and the fitted network's loss at 1.5 GHz in dB.
+proc model_fit::cable_lines {parameters} {
+    dict with parameters {}
+    set poles [cable::log_spaced $corner_low $corner_high $sections]
+    set values [cable::fit $parameters $poles [cable::log_spaced $fit_low $fit_high 121]]
+    set flat [lindex $values 0]
+    set lines [list [format "cable all gain %.9g" [expr {pow(10.0, -$flat / 20.0)}]]]
+    foreach pole $poles height [lrange $values 1 end] {
+        if {$height < 0.001} continue
+        # a matched section passes 1 at DC and 10^(-height/20) above its zero
+        set zero [expr {$pole * pow(10.0, $height / 20.0)}]
+        lappend lines [format "cable all section %.9g 0 %.9g 0" $zero $pole]
+    }
+    return [list $lines [cable::network_loss 1.5e9 $poles $flat [lrange $values 1 end]]]
 }

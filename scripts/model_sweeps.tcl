@@ -3,7 +3,8 @@
 # Usage: tclsh scripts/model_sweeps.tcl (compression | eye) PARAMETERS FOLDER
 #
 # PARAMETERS is the model.par of a model bench run. compression runs the model at the eye code
-# over input amplitude: gain at 752 MHz (the bench's compression tone) and THD at 100 MHz.
+# and at gain 0, eq 0 (the setting of the compression and THD rows) over input amplitude: gain at
+# 752 MHz (the bench's compression tone) and THD at 100 MHz.
 # eye runs 3 Gb/s PRBS7 launched at 100 mVpp through the cable at every eq code (gain 4), for
 # cable losses of 0 to 18 dB at 1.5 GHz. The cable's bridged-T sections, fitted by cable/cable.tcl
 # for each length, run in the model's time domain as a stage of their own. Each writes a
@@ -11,7 +12,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts eye.tcl]
-source [file join $root cable cable.tcl]
+source [file join $root scripts model_fit.tcl]
 
 set eye_eq 6
 set eye_gain 4
@@ -46,9 +47,8 @@ proc write_table {path lines} {
     puts "model_sweeps: table in $path"
 }
 
-# Gain and THD over amplitude at the eye code
-proc compression {parameters folder} {
-    global eye_eq eye_gain
+# Gain and THD over amplitude at one setting, as table rows and the 1-dB input
+proc compression_rows {parameters folder eq gain} {
     set tone [format %.10g [expr {1.5e9 * pow(10.0, -6.0 / 20.0)}]]
     set rows {}
     set reference {}
@@ -56,34 +56,45 @@ proc compression {parameters folder} {
     set previous {}
     foreach vpp {10 25 50 75 100 125 150 175 200 250 300 350 400} {
         set amplitude [expr {$vpp / 2000.0}]
-        puts "model_sweeps: $vpp mVpp"
-        set output [run_model $folder compression_$vpp [list +parameters=$parameters +eq=$eye_eq +gain=$eye_gain \
+        puts "model_sweeps: eq $eq, gain $gain, $vpp mVpp"
+        set output [run_model $folder compression_${eq}_${gain}_$vpp [list +parameters=$parameters +eq=$eq +gain=$gain \
             +drive=pin +tone_hz=$tone +tone_amplitude=$amplitude +settle=10e-9 +cycles=20 +harmonics=1]]
-        set gain [expr {20.0 * log10([figure $output harmonic1_amplitude] / [figure $output source_amplitude])}]
+        set gain_db [expr {20.0 * log10([figure $output harmonic1_amplitude] / [figure $output source_amplitude])}]
         if {$reference eq ""} {
-            set reference $gain
+            set reference $gain_db
         }
-        set change [expr {$gain - $reference}]
+        set change [expr {$gain_db - $reference}]
         if {$one_db eq "" && $previous ne "" && $change <= -1.0} {
             lassign $previous previous_vpp previous_change
             set one_db [expr {$previous_vpp + ($vpp - $previous_vpp) * (-1.0 - $previous_change) / ($change - $previous_change)}]
         }
         set previous [list $vpp $change]
 
-        set output [run_model $folder thd_$vpp [list +parameters=$parameters +eq=$eye_eq +gain=$eye_gain \
+        set output [run_model $folder thd_${eq}_${gain}_$vpp [list +parameters=$parameters +eq=$eq +gain=$gain \
             +drive=pin +tone_hz=100e6 +tone_amplitude=$amplitude +settle=30e-9 +cycles=4 +harmonics=9]]
         set power 0.0
         for {set k 2} {$k <= 9} {incr k} {
             set power [expr {$power + [figure $output harmonic${k}_amplitude] ** 2}]
         }
         set thd [expr {100.0 * sqrt($power) / [figure $output harmonic1_amplitude]}]
-        lappend rows [format "| %d | %.2f | %+.2f | %.2f |" $vpp $gain $change $thd]
+        lappend rows [format "| %d | %.2f | %+.2f | %.2f |" $vpp $gain_db $change $thd]
     }
-    set lines [list "| input (mVpp) | gain at [format %.1f [expr {$tone / 1e6}]] MHz (dB) | change from 10 mVpp (dB) | THD at 100 MHz (%) |" \
-        "| ---: | ---: | ---: | ---: |" {*}$rows "" \
-        [expr {$one_db eq "" ? "The gain did not fall by 1 dB up to 400 mVpp." \
-                   : [format "1-dB input at the eye code: %.1f mVpp." $one_db]}]]
-    write_table [file join $folder compression.md] $lines
+    return [list $rows $one_db]
+}
+
+# Gain and THD over amplitude at the eye code and at gain 0, eq 0
+proc compression {parameters folder} {
+    global eye_eq eye_gain
+    set lines {}
+    foreach {eq gain name} [list $eye_eq $eye_gain "the eye code" 0 0 "gain 0, eq 0"] {
+        lassign [compression_rows $parameters $folder $eq $gain] rows one_db
+        lappend lines "At $name (eq $eq, gain $gain):" "" \
+            "| input (mVpp) | gain at 751.8 MHz (dB) | change from 10 mVpp (dB) | THD at 100 MHz (%) |" \
+            "| ---: | ---: | ---: | ---: |" {*}$rows "" \
+            [expr {$one_db eq "" ? "The gain did not fall by 1 dB up to 400 mVpp." \
+                       : [format "1-dB input at %s: %.1f mVpp." $name $one_db]}] ""
+    }
+    write_table [file join $folder compression.md] [lrange $lines 0 end-1]
 }
 
 # Cable stage lines for a loss at 1.5 GHz, from the same fit as cable/cable.tcl
@@ -92,18 +103,7 @@ proc cable_lines {loss} {
     set parameters [cable::read_parameters [file join $root cable belden1694a.par]]
     set unit [cable::target_loss [dict replace $parameters length 1.0] 1.5e9]
     dict set parameters length [expr {$loss / $unit}]
-    dict with parameters {}
-    set poles [cable::log_spaced $corner_low $corner_high $sections]
-    set values [cable::fit $parameters $poles [cable::log_spaced $fit_low $fit_high 121]]
-    set flat [lindex $values 0]
-    set lines [list [format "cable 0 gain %.9g" [expr {pow(10.0, -$flat / 20.0)}]]]
-    foreach pole $poles height [lrange $values 1 end] {
-        if {$height < 0.001} continue
-        # a matched section passes 1 at DC and 10^(-height/20) above its zero
-        set zero [expr {$pole * pow(10.0, $height / 20.0)}]
-        lappend lines [format "cable 0 section %.9g 0 %.9g 0" $zero $pole]
-    }
-    set fitted [cable::network_loss 1.5e9 $poles $flat [lrange $values 1 end]]
+    lassign [model_fit::cable_lines $parameters] lines fitted
     return [list $lines [dict get $parameters length] $fitted]
 }
 

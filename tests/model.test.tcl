@@ -1,6 +1,7 @@
 # Real-number model tests
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root scripts model_fit.tcl]
 
 set test_name model
 source [file join $here check.tcl]
@@ -14,15 +15,14 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root model agrim_afe_mode
     exit 1
 }
 
-# Parameter file: the preamplifier carries the stage under test, every other stage passes 1
-proc parameters {name preamp {extra {}}} {
+# Parameter file: the preamplifier carries the stage under test, every other stage passes 1 at
+# every setting
+proc parameters {name preamp {extra {}} {others {splitter ctle vga}}} {
     global folder
-    set lines [list "time_step 4e-12" "input 0 gain 1"]
+    set lines [list "time_step 4e-12" "input all gain 1"]
     lappend lines {*}$preamp
-    foreach stage {splitter ctle vga} {
-        for {set code 0} {$code < 8} {incr code} {
-            lappend lines "$stage $code gain 1"
-        }
+    foreach stage $others {
+        lappend lines "$stage all gain 1"
     }
     lappend lines {*}$extra
     set path [file join $folder $name.par]
@@ -32,8 +32,8 @@ proc parameters {name preamp {extra {}}} {
     return $path
 }
 
-# Gain of the fundamental, and the log
-proc tone {path frequency amplitude {more {}}} {
+# Gain of the fundamental, the log, the third harmonic and the phase; linear unless told otherwise
+proc tone {path frequency amplitude {more {+linear}}} {
     global image
     set status [catch {exec vvp -n $image +parameters=$path +tone_hz=$frequency +tone_amplitude=$amplitude \
                            +settle=10e-9 +cycles=20 +harmonics=3 {*}$more 2>@1} output]
@@ -43,81 +43,116 @@ proc tone {path frequency amplitude {more {}}} {
     regexp -line {^source_amplitude = (\S+)} $output -> source
     regexp -line {^harmonic1_amplitude = (\S+)} $output -> first
     regexp -line {^harmonic3_amplitude = (\S+)} $output -> third
-    return [list [expr {$first / $source}] $output $third]
+    regexp -line {^harmonic1_phase_degrees = (\S+)} $output -> phase
+    return [list [expr {$first / $source}] $output $third $phase]
 }
 
 # one pole at 1 GHz, gain 2
-set path [parameters pole {"preamp 0 gain 2" "preamp 0 section 0 0 1e9 0"}]
-lassign [tone $path 1e9 1e-3] gain
+set path [parameters pole {"preamp all gain 2" "preamp all section 0 0 1e9 0"}]
+lassign [tone $path 1e9 1e-3] gain - - phase
 check "pole at 1 GHz: 2/sqrt(2) at 1 GHz" {abs($gain - sqrt(2.0)) < 1e-3} $gain
+check "pole at 1 GHz: 45 degrees of lag at 1 GHz" {abs($phase + 45.0) < 0.5} $phase
 lassign [tone $path 250e6 1e-3] gain
 check "pole at 1 GHz: 2/sqrt(1.0625) at 250 MHz" {abs($gain - 2.0 / sqrt(1.0625)) < 1e-3} $gain
 
 # zero 0.5 GHz over pole 2 GHz reads 2 at 1 GHz; swapped it would read 0.5
-set path [parameters shelf {"preamp 0 gain 1" "preamp 0 section 0.5e9 0 2e9 0"}]
+set path [parameters shelf {"preamp all gain 1" "preamp all section 0.5e9 0 2e9 0"}]
 lassign [tone $path 1e9 1e-3] gain
 check "zero 0.5 GHz, pole 2 GHz: gain 2 at 1 GHz" {abs($gain - sqrt(5.0) / sqrt(1.25)) < 2e-3} $gain
 
 # pole pair at 1.7 GHz, Q 1.8: gain Q at the pole
-set path [parameters pair {"preamp 0 gain 1" "preamp 0 section 0 0 1.7e9 1.8"}]
+set path [parameters pair {"preamp all gain 1" "preamp all section 0 0 1.7e9 1.8"}]
 lassign [tone $path 1.7e9 1e-3] gain
 check "pole pair gain 1.8 at 1.7 GHz" {abs($gain - 1.8) < 2e-3} $gain
 
 # inverting stage with a zero in the right half plane keeps unit magnitude of the all-pass
-set path [parameters allpass {"preamp 0 gain -1" "preamp 0 section -1e9 0 1e9 0"}]
+set path [parameters allpass {"preamp all gain -1" "preamp all section -1e9 0 1e9 0"}]
 lassign [tone $path 1e9 1e-3] gain
 check "all-pass: gain 1 at 1 GHz" {abs($gain - 1.0) < 1e-3} $gain
 
-# 1-dB input of 0.1 V peak
-set path [parameters compression {"preamp 0 gain 1" "preamp 0 one_db 0.1"}]
-lassign [tone $path 100e6 0.1] gain - third
+# limiter of scale 0.1 V and order 2, x / sqrt(1 + (x/0.1)^2): its 1-dB input from model_fit
+set one_db [expr {0.1 * [model_fit::limiter_amplitude [expr {pow(10.0, -1.0 / 20.0)}] 2.0]}]
+# the other stages limit at 100 V, which no test reaches
+set loose {"splitter all limit 100 2" "ctle all limit 100 2" "vga all limit 100 2"}
+set path [parameters compression {"preamp all gain 1" "preamp all limit 0.1 2"} $loose]
+lassign [tone $path 100e6 $one_db {}] gain - third
 set change [expr {20.0 * log10($gain)}]
-check "1 dB down at the 1-dB input" {abs($change + 1.0) < 0.01} $change
-# third harmonic of scale * tanh(u sin), u = 0.712697, by the same sum written out here
-set u 0.712697
+check "1 dB down at the 1-dB input" {abs($change + 1.0) < 0.01} "$change at $one_db V"
+# third harmonic of the limiter at that input, by the sum written out here
 set sum 0.0
 for {set k 0} {$k < 2000} {incr k} {
     set theta [expr {acos(-1.0) * ($k + 0.5) / 2000}]
-    set sum [expr {$sum + tanh($u * sin($theta)) * sin(3.0 * $theta)}]
+    set x [expr {$one_db / 0.1 * sin($theta)}]
+    set sum [expr {$sum + $x / sqrt(1.0 + $x * $x) * sin(3.0 * $theta)}]
 }
-set expected [expr {0.1 / $u * 2.0 * $sum / 2000}]
-check "third harmonic of tanh at the 1-dB input" {abs($third / $expected - 1.0) < 0.01} "$third against $expected"
-lassign [tone $path 100e6 0.2] gain
+set expected [expr {0.1 * 2.0 * $sum / 2000}]
+check "third harmonic of the limiter at the 1-dB input" {abs($third / $expected - 1.0) < 0.01} "$third against $expected"
+lassign [tone $path 100e6 0.2 {}] gain
 set change [expr {20.0 * log10($gain)}]
 check "more than 1 dB down at twice the input" {$change < -3.0} $change
-lassign [tone $path 100e6 1e-3] gain - third
+lassign [tone $path 100e6 1e-3 {}] gain - third
 check "linear at 1 mV" {abs(20.0 * log10($gain)) < 1e-3 && $third < 1e-7} $gain
+lassign [tone $path 100e6 0.1] gain
+check "+linear leaves compression out" {abs(20.0 * log10($gain)) < 1e-3} $gain
 
-# codes pick their own sections: vga code 3 at gain 3 only
-set path [parameters codes {"preamp 0 gain 1"} {"vga 3 gain 5"}]
-lassign [tone $path 1e9 1e-3 {+gain=3}] gain
-check "vga code 3 taken at gain 3" {abs($gain - 5.0) < 1e-3} $gain
-lassign [tone $path 1e9 1e-3 {+gain=2}] gain
-check "vga code 2 left at 1" {abs($gain - 1.0) < 1e-3} $gain
+# compression taken at the pair in use: the VGA compresses at 0.1 V at eq 0, gain 0 only
+set path [parameters pair_compression {"preamp all gain 1" "preamp all limit 100 2"} \
+              {"splitter all limit 100 2" "ctle all limit 100 2" "vga eq0_gain0 limit 0.1 2" "vga eq6_gain4 limit 100 2"}]
+lassign [tone $path 100e6 $one_db {+eq=0 +gain=0}] gain
+check "compression of eq 0, gain 0 taken there" {abs(20.0 * log10($gain) + 1.0) < 0.01} $gain
+lassign [tone $path 100e6 $one_db {+eq=6 +gain=4}] gain
+check "compression of eq 6, gain 4 taken there" {abs(20.0 * log10($gain)) < 0.01} $gain
+lassign [tone $path 100e6 0.1 {+eq=6 +gain=0}] gain
+check "a pair without compression fails" {$gain eq ""}
+lassign [tone $path 100e6 0.1 {+eq=6 +gain=0 +linear}] gain
+check "a pair without compression runs with +linear" {abs(20.0 * log10($gain)) < 1e-3} $gain
+
+# pairs pick their own sections: the VGA gives 5 at eq 6, gain 3 and 2 at eq 2, gain 3
+set pairs {"splitter all gain 1" "ctle all gain 1" "vga eq6_gain3 gain 5" "vga eq2_gain3 gain 2"
+    "vga eq6_gain3 section 0 0 1e9 0"}
+set path [parameters codes {"preamp all gain 1"} $pairs {}]
+lassign [tone $path 1e9 1e-3 {+eq=6 +gain=3 +linear}] gain
+check "eq 6, gain 3 takes its own gain and pole" {abs($gain - 5.0 / sqrt(2.0)) < 2e-3} $gain
+lassign [tone $path 1e9 1e-3 {+eq=2 +gain=3 +linear}] gain
+check "eq 2, gain 3 takes its own gain" {abs($gain - 2.0) < 1e-3} $gain
+lassign [tone $path 1e9 1e-3 {+eq=3 +gain=6 +linear}] gain
+check "a pair that is not fitted fails" {$gain eq ""}
 
 # garbled and missing parameters fail
 lassign [tone [file join $folder none.par] 1e9 1e-3] gain
 check "missing parameter file fails" {$gain eq ""}
-lassign [tone [parameters unknown {"preamp 0 gain 1" "amplifier 0 gain 1"}] 1e9 1e-3] gain
+lassign [tone [parameters unknown {"preamp all gain 1" "amplifier all gain 1"}] 1e9 1e-3] gain
 check "unknown stage fails" {$gain eq ""}
-lassign [tone [parameters word {"preamp 0 gain x"}] 1e9 1e-3] gain
+lassign [tone [parameters word {"preamp all gain x"}] 1e9 1e-3] gain
 check "word for a number fails" {$gain eq ""}
-lassign [tone [parameters unstable {"preamp 0 gain 1" "preamp 0 section 0 0 -1e9 0"}] 1e9 1e-3] gain
+lassign [tone [parameters unstable {"preamp all gain 1" "preamp all section 0 0 -1e9 0"}] 1e9 1e-3] gain
 check "pole at negative frequency fails" {$gain eq ""}
+lassign [tone [parameters setting {"preamp eq8_gain0 gain 1"}] 1e9 1e-3] gain
+check "setting eq8_gain0 fails" {$gain eq ""}
+lassign [tone [parameters old {"preamp 0 gain 1"}] 1e9 1e-3] gain
+check "old numeric code fails" {$gain eq ""}
+lassign [tone [parameters mixed {"preamp all gain 1" "preamp eq6_gain4 section 0 0 1e9 0"}] 1e9 1e-3] gain
+check "shared and per-pair lines of one stage fail" {$gain eq ""}
+lassign [tone [parameters twice {"preamp all gain 1" "preamp all gain 2"}] 1e9 1e-3] gain
+check "two gains of one setting fail" {$gain eq ""}
+lassign [tone [parameters zero_limit {"preamp all gain 1" "preamp all limit 0 2"}] 1e9 1e-3] gain
+check "a limit of 0 V fails" {$gain eq ""}
+lassign [tone [parameters no_order {"preamp all gain 1" "preamp all limit 0.1"} $loose] 1e9 1e-3 {}] gain
+check "a limit without its order fails" {$gain eq ""}
 set handle [open [file join $folder short.par] w]
-puts $handle "time_step 4e-12\ninput 0 gain 1\npreamp 0 gain 1\nsplitter 0 gain 1"
+puts $handle "time_step 4e-12\ninput all gain 1\npreamp all gain 1\nsplitter all gain 1"
 close $handle
 lassign [tone [file join $folder short.par] 1e9 1e-3] gain
-check "missing codes fail" {$gain eq ""}
+check "missing stages fail" {$gain eq ""}
 
 # data mode: a bit file and a trace
-set path [parameters data {"preamp 0 gain 1"}]
+set path [parameters data {"preamp all gain 1"}]
 set bits [file join $folder bits.txt]
 set handle [open $bits w]
 puts $handle "0\n1\n1\n0"
 close $handle
 set trace [file join $folder trace.txt]
-set status [catch {exec vvp -n $image +parameters=$path +data=$bits +rate=1e9 +amplitude=0.2 +edge=100e-12 \
+set status [catch {exec vvp -n $image +parameters=$path +linear +data=$bits +rate=1e9 +amplitude=0.2 +edge=100e-12 \
                        +trace_start=0 +trace=$trace 2>@1} output]
 set handle [open $trace]
 set lines [split [string trim [read $handle]] \n]
@@ -129,7 +164,7 @@ check "data: a one is +0.1 V, a zero -0.1 V" {!$status && abs($at_1500 - 0.1) < 
 set handle [open $bits w]
 puts $handle "0\n2\n1"
 close $handle
-set status [catch {exec vvp -n $image +parameters=$path +data=$bits +rate=1e9 +amplitude=0.2 +edge=100e-12 \
+set status [catch {exec vvp -n $image +parameters=$path +linear +data=$bits +rate=1e9 +amplitude=0.2 +edge=100e-12 \
                        +trace_start=0 +trace=$trace 2>@1} output]
 check "data: a 2 in the bit file fails" {$status || [regexp -line {^FATAL} $output]}
 

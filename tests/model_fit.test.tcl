@@ -154,4 +154,83 @@ check "expansion fails" {[catch {model_fit::one_db_input 0.1 0.2}]}
 check "garbled amplitude fails" {[catch {model_fit::one_db_input x -0.5}]}
 check "zero amplitude fails" {[catch {model_fit::one_db_input 0 -0.5}]}
 
+# limiter: gain falls as u^order while small, and its fit returns a known scale and order
+set small [expr {20.0 * log10([model_fit::limiter_gain 0.05 2.0])}]
+set double [expr {20.0 * log10([model_fit::limiter_gain 0.1 2.0])}]
+check "limiter of order 2: loss grows 4 times at twice the input" {abs($double / $small - 4.0) < 0.05} "$small $double"
+set small [expr {20.0 * log10([model_fit::limiter_gain 0.05 4.0])}]
+set double [expr {20.0 * log10([model_fit::limiter_gain 0.1 4.0])}]
+check "limiter of order 4: loss grows 16 times at twice the input" {abs($double / $small - 16.0) < 0.1} "$small $double"
+check "limiter linear at 0" {[model_fit::limiter_gain 0.0 2.0] == 1.0}
+proc limiter_steps {amplitudes scale order} {
+    return [lmap amplitude $amplitudes {expr {20.0 * log10([model_fit::limiter_gain [expr {$amplitude / $scale}] $order])}}]
+}
+set amplitudes {0.08 0.12 0.16 0.22}
+set fit [model_fit::limiter_fit $amplitudes [limiter_steps $amplitudes 0.2 3.0] 0.1]
+check "limiter fit: scale 0.2 V" {[near [dict get $fit scale] 0.2 1e-3]} [dict get $fit scale]
+check "limiter fit: order 3" {abs([dict get $fit order] - 3.0) < 0.01} [dict get $fit order]
+set check_db [expr {20.0 * log10([model_fit::limiter_gain [expr {[dict get $fit one_db] / 0.2}] 3.0])}]
+check "limiter fit: 1 dB down at its 1-dB input" {abs($check_db + 1.0) < 1e-3} $check_db
+set fit [model_fit::limiter_fit [lreverse $amplitudes] [lreverse [limiter_steps $amplitudes 0.4 1.5]] 0.1]
+check "limiter fit, steps in falling order: scale 0.4 V, order 1.5" \
+    {[near [dict get $fit scale] 0.4 1e-3] && abs([dict get $fit order] - 1.5) < 0.01} $fit
+set changes [limiter_steps $amplitudes 2.0 2.0]
+check "compression too small to read fails" {[catch {model_fit::limiter_fit $amplitudes $changes 0.1}]} $changes
+check "expansion fails" {[catch {model_fit::limiter_fit {0.1 0.2} {0.1 0.3} 0.1}]}
+check "one step fails" {[catch {model_fit::limiter_fit {0.2} {-1.0} 0.1}]}
+check "garbled step fails" {[catch {model_fit::limiter_fit {0.1 x} {-0.2 -1.0} 0.1}]}
+check "unpaired steps fail" {[catch {model_fit::limiter_fit {0.1 0.2 0.3} {-0.2 -1.0} 0.1}]}
+
+# crossing: a loss of 1 dB at 0.1 V that grows with the square of the input is read exactly
+set amplitudes {0.05 0.08 0.12 0.2}
+set losses [lmap amplitude $amplitudes {expr {100.0 * $amplitude * $amplitude}}]
+set crossing [model_fit::crossing $amplitudes $losses]
+check "crossing at 0.1 V" {[near $crossing 0.1 1e-9]} $crossing
+check "crossing, steps in falling order" {[near [model_fit::crossing [lreverse $amplitudes] [lreverse $losses]] 0.1 1e-9]}
+set losses [lmap amplitude $amplitudes {expr {25.0 * $amplitude * $amplitude}}]
+check "a quarter of the loss puts the crossing at 0.2 V" {[near [model_fit::crossing $amplitudes $losses] 0.2 1e-9]}
+check "no step past 1 dB fails" {[catch {model_fit::crossing {0.05 0.08} {0.25 0.64}}]}
+check "no step below 1 dB fails" {[catch {model_fit::crossing {0.15 0.2} {2.25 4.0}}]}
+check "garbled loss fails" {[catch {model_fit::crossing {0.05 0.15} {0.25 nan}}]}
+
+# search: 1-dB input of a limiter of scale 0.1 V and order 2 on the model's side
+set expected [expr {0.1 * [model_fit::limiter_amplitude [expr {pow(10.0, -1.0 / 20.0)}] 2.0]}]
+proc limiter_change {scale amplitude} {
+    return [expr {20.0 * log10([model_fit::limiter_gain [expr {$amplitude / $scale}] 2.0])}]
+}
+set found [model_fit::one_db_search {limiter_change 0.1} 0.001 1.0 1e-6]
+check "search finds the 1-dB input" {[near $found $expected 1e-5]} "$found against $expected"
+set found [model_fit::one_db_search {limiter_change 0.2} 0.001 1.0 1e-6]
+check "search: twice the scale, twice the input" {[near $found [expr {2.0 * $expected}] 1e-5]} $found
+check "search bounds that miss -1 dB fail" {[catch {model_fit::one_db_search {limiter_change 0.1} 0.001 0.01}]}
+check "search with falling bounds fails" {[catch {model_fit::one_db_search {limiter_change 0.1} 1.0 0.1}]}
+check "search on a garbled change fails" {[catch {model_fit::one_db_search {apply {{a} {return x}}} 0.001 1.0}]}
+
+# worst: largest magnitude, in either order, and its name
+check "worst of a, -0.9, b 0.3" {[model_fit::worst {a -0.9 b 0.3}] eq {a -0.9}}
+check "worst of b 0.3, a -0.9" {[model_fit::worst {b 0.3 a -0.9}] eq {a -0.9}}
+check "worst of c 0.2, d 0.7" {[model_fit::worst {c 0.2 d 0.7}] eq {d 0.7}}
+check "worst of d 0.7, c 0.2" {[model_fit::worst {d 0.7 c 0.2}] eq {d 0.7}}
+check "worst of an odd list fails" {[catch {model_fit::worst {a 0.1 b}}]}
+check "worst of a garbled value fails" {[catch {model_fit::worst {a 0.1 b x}}]}
+check "worst of nothing fails" {[catch {model_fit::worst {}}]}
+
+# cable stage: the lines' network loses what cable.tcl's network loses at 1.5 GHz, about 9 dB
+set cable [cable::read_parameters [file join $here .. cable belden1694a.par]]
+lassign [model_fit::cable_lines $cable] lines loss
+set network [dict create gain 1.0 sections {}]
+foreach line $lines {
+    if {[regexp {^cable all gain (\S+)$} $line -> value]} {
+        dict set network gain $value
+    } elseif {[regexp {^cable all section (\S+) 0 (\S+) 0$} $line -> zero pole]} {
+        dict lappend network sections [list $zero 0.0 $pole 0.0]
+    }
+}
+set model_loss [expr {-20.0 * log10([model_fit::cabs [model_fit::response $network 1.5e9]])}]
+check "cable lines lose the network's loss at 1.5 GHz" {abs($model_loss - $loss) < 0.01 && $loss > 8.0 && $loss < 10.0} "$model_loss $loss"
+dict set cable length [expr {2.0 * [dict get $cable length]}]
+lassign [model_fit::cable_lines $cable] - doubled
+check "twice the length, twice the loss within 0.3 dB" {abs($doubled - 2.0 * $loss) < 0.3} "$doubled $loss"
+check "a garbled cable fails" {[catch {model_fit::cable_lines [dict remove $cable sections]}]}
+
 finish
