@@ -46,8 +46,9 @@ foreach eq {0 1 2 3 4 5 6 7} {
 # output level; the first step is the small-signal reference.
 set ctle_levels {0.02 0.1 0.16 0.22}
 # The equalizer saturates before the VGA compresses at gain 0, so the VGA is stepped alone too,
-# at the equalizer's output level.
-set vga_levels [dict create 0 {0.05 0.35 0.5 0.65} $eye_gain {0.05 0.1 0.15 0.2}]
+# at the equalizer's output level. At gain 0 it is driven past the equalizer's reach: at ff_cold
+# its gain still rose by 0.13 dB at 0.65 V peak.
+set vga_levels [dict create 0 {0.05 0.5 0.7 0.9} $eye_gain {0.05 0.1 0.15 0.2}]
 # a stage whose largest step is compressed by less than this fails the bench
 set compression_floor_db 0.1
 # the compression tone sits on the AC grid, 6 dB of frequency below 1.5 GHz (751.8 MHz)
@@ -64,7 +65,8 @@ set ac_stop [format %.10g [expr {1.5e9 * pow(10.0, 16.0 / 20.0)}]]
 set fit_low 30e6
 set fit_high 6e9
 set agreement_frequency 1.5e9
-set time_step 2e-12
+# 4 ps steps read 1.5 GHz and the 100 MHz harmonics as 2 ps do within 1e-4 of the fundamental
+set time_step 4e-12
 # fits worse than these anywhere in the fit band fail the bench
 set fit_limit_db 1.0
 set fit_limit_degrees 10.0
@@ -470,6 +472,20 @@ foreach step $steps {
     lappend losses [expr {-20.0 * log10([lindex $step $out_index] / [lindex $step $in_index] / $small)}]
 }
 puts "model: transistor chain at eq0_gain0, pin amplitudes $pins V, losses $losses dB"
+
+# The VGA's triode degeneration raises its gain at gain 0 by 0.1 to 0.3 dB over the swings that the
+# equalizer gives it in the core, which no limiter holds: a cubic expansion fitted to its steps in
+# the core carries it, and its limiter comes from the VGA alone below.
+set vga_steps [lmap step $steps {list [lindex $step 0] [lindex $step [expr {[lsearch $node_names ctle] + 1}]] \
+                                      [lindex $step $out_index]}]
+lassign [stage_changes "vga in the core at eq0_gain0" $vga_steps \
+             [model_fit::cabs [ratio_at $sweep ctle out $tone_frequency]]] amplitudes changes
+if {[catch {model_fit::expansion_fit $amplitudes $changes} expansion]} {
+    puts stderr "model: VGA expansion: $expansion"
+    exit 1
+}
+puts [format "vga_eq0_gain0_expansion_per_v2 = %.4f" $expansion]
+lappend parameters [format "vga eq0_gain0 expand %.6g" $expansion]
 if {[catch {model_fit::crossing $pins $losses} transistor_one_db]} {
     puts stderr "model: transistor 1-dB input: $transistor_one_db"
     exit 1

@@ -191,7 +191,9 @@ Compression taken at the eye code for every code
 VGA at gain 0 unreadable in the chain
    At gain 0, eq 0 the equalizer saturates (0.275 V peak at its output) before the VGA compresses:
    over the core's steps the VGA's gain rose by 0.08 dB instead of falling. Fix: the VGA is stepped
-   alone at the equalizer's output level up to 0.65 V peak, where it is 0.57 dB compressed at tt.
+   alone at the equalizer's output level. Stepped to 0.65 V peak it was 0.57 dB compressed at tt,
+   but at ff_cold its gain still rose by 0.13 dB there and the bench failed; it is now stepped to
+   0.9 V peak, past what the equalizer can deliver, so that its limiter is read at every corner.
 
 Codes switched inside one transient
    Stepping every pair inside one transient, with the code pins switched between steps, read the
@@ -207,3 +209,17 @@ Tanh too soft for the splitter and equalizer
    of its input, the splitter and equalizer as its 2.5th to 2.7th power, so the tanh fitted to the
    largest steps overstated the loss near the chain's 1-dB input. Fix: a limiter
    x / (1 + |x/S|^N)^(1/N) whose order N is fitted with its scale.
+
+VGA's gain rises at gain 0
+   With limiters of fitted order, the model's 1-dB input at gain 0, eq 0 read 0.21 to 0.38 dB
+   from the transistors at tt, ss_hot and ss_cold, but 137.2 against 154.5 mVpp (1.03 dB) at
+   ff_cold. The VGA's triode degeneration raises its gain at gain 0 by 0.1 to 0.3 dB over the
+   swings that the equalizer gives it (alone at ff_cold: +0.19 dB at 0.5 V peak), so the chain
+   compresses less than the sum of its other stages, and a limiter can only lose gain. Fix: a
+   cubic expansion of the VGA at gain 0, eq 0, fitted to its steps in the core.
+
+Equalizer stepped alone reads less compression
+   Driven differentially from ideal sources, the equalizer at eq 0 lost 0.43 dB at 219 mV peak at
+   tt, against 0.57 dB at 217 mV in the core, where the splitter also hands it a common-mode
+   swing. Not fixed: the eq codes at gain 4 are stepped alone to keep the bench's time; at gain 0,
+   eq 0, where the rows are read, the chain's figure comes from the core.

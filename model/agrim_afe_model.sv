@@ -20,6 +20,7 @@
 //   STAGE SETTING gain VALUE
 //   STAGE SETTING section ZERO_HZ ZERO_Q POLE_HZ POLE_Q
 //   STAGE SETTING limit SCALE ORDER   (scale in volts of input; order, how sharply it compresses)
+//   STAGE SETTING expand K            (optional: x (1 + K x^2) ahead of the limiter, K >= 0 per V^2)
 //
 // SETTING is "all", for a stage that holds at every code, or eqE_gainG for one pair of codes:
 // the VGA's input loads the equalizer differently at each gain code, so the splitter, equalizer
@@ -56,6 +57,8 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
     bit  loaded     [0:STAGES-1][0:SETTINGS-1];
     real limit_scale [0:STAGES-1][0:SETTINGS-1];
     real limit_order [0:STAGES-1][0:SETTINGS-1];
+    real expansion  [0:STAGES-1][0:SETTINGS-1];
+    bit  expanded   [0:STAGES-1][0:SETTINGS-1];
     bit  compressed [0:STAGES-1][0:SETTINGS-1];
     // 1 for "all", 2 for per-pair lines, 0 before the first line
     int  linear_form [0:STAGES-1];
@@ -73,6 +76,7 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
     int  setting_in_use [0:STAGES-1];
     real scale_in_use [0:STAGES-1];
     real order_in_use [0:STAGES-1];
+    real expansion_in_use [0:STAGES-1];
 
     // Stage name from its number
     function automatic string stage_name(input int stage);
@@ -169,6 +173,13 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
                 limit_scale[stage][setting] = value;
                 limit_order[stage][setting] = order;
                 compressed[stage][setting] = 1;
+            end else if (kind == "expand") begin
+                if ($fscanf(handle, "%g", value) != 1 || value < 0)
+                    $fatal(1, "model: %s %s expand needs a value of 0 or more", name, setting_word);
+                if (setting_word == "all" || expanded[stage][setting])
+                    $fatal(1, "model: %s %s: expand is given once per pair", name, setting_word);
+                expansion[stage][setting] = value;
+                expanded[stage][setting] = 1;
             end else begin
                 $fatal(1, "model: unknown kind '%s' for %s", kind, name);
             end
@@ -209,6 +220,7 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
         if (!loaded[stage][setting])
             $fatal(1, "model: %s is not fitted at eq %0d, gain %0d", stage_name(stage), eq, gain);
         scale_in_use[stage] = 0.0;
+        expansion_in_use[stage] = 0.0;
         if (stage >= PREAMP && !linear) begin
             compression = compression_form[stage] == 1 ? 0 : eq * 8 + gain;
             if (!compressed[stage][compression])
@@ -216,6 +228,7 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
                        stage_name(stage), eq, gain);
             scale_in_use[stage] = limit_scale[stage][compression];
             order_in_use[stage] = limit_order[stage][compression];
+            if (expanded[stage][eq * 8 + gain]) expansion_in_use[stage] = expansion[stage][eq * 8 + gain];
         end
         k = 2.0 / time_step;
         for (int index = 0; index < MAX_SECTIONS; index++) begin
@@ -236,11 +249,12 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
         setting_in_use[stage] = setting;
     endtask
 
-    // One stage for one step: limiter, gain, sections in direct form II transposed
+    // One stage for one step: expansion, limiter, gain, sections in direct form II transposed
     function automatic real run_stage(input int stage, input real x);
         real y;
         int setting;
         setting = setting_in_use[stage];
+        if (expansion_in_use[stage] > 0) x = x * (1.0 + expansion_in_use[stage] * x * x);
         if (scale_in_use[stage] > 0)
             x = x / $pow(1.0 + $pow((x < 0 ? -x : x) / scale_in_use[stage], order_in_use[stage]),
                          1.0 / order_in_use[stage]);
@@ -264,6 +278,7 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
             setting_in_use[stage] = -1;
             scale_in_use[stage] = 0.0;
             order_in_use[stage] = 1.0;
+            expansion_in_use[stage] = 0.0;
             for (int index = 0; index < MAX_SECTIONS; index++) begin
                 state1[stage][index] = 0.0;
                 state2[stage][index] = 0.0;

@@ -590,6 +590,28 @@ proc model_fit::limiter_fit {amplitudes changes floor} {
                 one_db [expr {$scale * [limiter_amplitude [expr {pow(10.0, -1.0 / 20.0)}] $order]}]]
 }
 
+# Cubic expansion of a stage from steps at several levels
+# A stage x (1 + K x^2) has a fundamental gain of 1 + 3/4 K A^2 at amplitude A. K is fitted to
+# the steps' gain ratios by least squares; a stage whose steps fall rather than rise gets 0, its
+# compression being the limiter's.
+proc model_fit::expansion_fit {amplitudes changes} {
+    if {[llength $amplitudes] != [llength $changes] || [llength $amplitudes] < 2} {
+        error "model_fit: need two or more amplitudes and gain changes in pairs"
+    }
+    numbers [concat $amplitudes $changes] "step value"
+    set top 0.0
+    set bottom 0.0
+    foreach amplitude $amplitudes change $changes {
+        if {$amplitude <= 0} {
+            error "model_fit: amplitude $amplitude is not positive"
+        }
+        set x [expr {0.75 * $amplitude * $amplitude}]
+        set top [expr {$top + $x * (pow(10.0, $change / 20.0) - 1.0)}]
+        set bottom [expr {$bottom + $x * $x}]
+    }
+    return [expr {max(0.0, $top / $bottom)}]
+}
+
 # Input at which a chain's gain has fallen 1 dB, from steps at several levels
 # losses are in dB below small signal (positive for compression). The 1-dB input is interpolated
 # between the two steps around it linearly in the square of the amplitude, which is exact for a

@@ -95,6 +95,18 @@ check "linear at 1 mV" {abs(20.0 * log10($gain)) < 1e-3 && $third < 1e-7} $gain
 lassign [tone $path 100e6 0.1] gain
 check "+linear leaves compression out" {abs(20.0 * log10($gain)) < 1e-3} $gain
 
+# cubic expansion at one pair: x (1 + 4 x^2) rises by 1 + 3/4 * 4 * 0.1^2 = 1.03 at 0.1 V
+set path [parameters expansion {"preamp all gain 1" "preamp all limit 100 2"} \
+              {"splitter all limit 100 2" "ctle all limit 100 2" "vga all limit 100 2" "vga eq0_gain0 expand 4"}]
+lassign [tone $path 100e6 0.1 {+eq=0 +gain=0}] gain
+check "expansion of 4 per V^2 at eq 0, gain 0" {abs($gain - 1.03) < 1e-3} $gain
+lassign [tone $path 100e6 0.1 {+eq=6 +gain=4}] gain
+check "no expansion at eq 6, gain 4" {abs($gain - 1.0) < 1e-4} $gain
+lassign [tone [parameters shared_expansion {"preamp all gain 1" "preamp all expand 4"}] 1e9 1e-3] gain
+check "a shared expansion fails" {$gain eq ""}
+lassign [tone [parameters negative_expansion {"preamp all gain 1" "preamp eq0_gain0 expand -1"}] 1e9 1e-3] gain
+check "a negative expansion fails" {$gain eq ""}
+
 # compression taken at the pair in use: the VGA compresses at 0.1 V at eq 0, gain 0 only
 set path [parameters pair_compression {"preamp all gain 1" "preamp all limit 100 2"} \
               {"splitter all limit 100 2" "ctle all limit 100 2" "vga eq0_gain0 limit 0.1 2" "vga eq6_gain4 limit 100 2"}]

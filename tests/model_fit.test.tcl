@@ -233,4 +233,15 @@ lassign [model_fit::cable_lines $cable] - doubled
 check "twice the length, twice the loss within 0.3 dB" {abs($doubled - 2.0 * $loss) < 0.3} "$doubled $loss"
 check "a garbled cable fails" {[catch {model_fit::cable_lines [dict remove $cable sections]}]}
 
+# expansion: x (1 + K x^2) rises by 1 + 3/4 K A^2 at amplitude A
+set amplitudes {0.1 0.2 0.3}
+set changes [lmap amplitude $amplitudes {expr {20.0 * log10(1.0 + 0.75 * 2.0 * $amplitude * $amplitude)}}]
+set expansion [model_fit::expansion_fit $amplitudes $changes]
+check "expansion of 2 per V^2 read" {[near $expansion 2.0 1e-9]} $expansion
+set changes [lmap amplitude $amplitudes {expr {20.0 * log10(1.0 + 0.75 * 4.0 * $amplitude * $amplitude)}}]
+check "expansion of 4 per V^2 read as 4" {[near [model_fit::expansion_fit $amplitudes $changes] 4.0 1e-9]}
+check "falling gain gives no expansion" {[model_fit::expansion_fit {0.1 0.2} {-0.1 -0.4}] == 0.0}
+check "garbled change fails" {[catch {model_fit::expansion_fit {0.1 0.2} {0.1 x}}]}
+check "one step fails" {[catch {model_fit::expansion_fit {0.1} {0.1}}]}
+
 finish
