@@ -34,7 +34,8 @@ namespace eval results {
         bias_loop_stability "reference Vgs/R loop phase margin (deg)" 1 schematic
         reference_startup "reference settling after the 1 us and 10 us ramps (us)" 2 schematic
         reference_startup_slow "reference settling after a 1 ms ramp (us), own row" 2 schematic
-        model_agreement "\\|model - transistors\\| at 1.5 GHz, eye code and eq 7 (dB)" 3 model
+        model_agreement "\\|model - transistors\\| at 1.5 GHz, worst of every swept (eq, gain) pair (dB)" 3 model
+        model_compression "\\|model - transistors\\| of the 1-dB input at 752 MHz, gain 0, eq 0 (dB), own row" 3 model
         thd "THD, 100 mVpp at 100 MHz, gain 0, eq 0 (%), stretch" 2 model
         logic_bench "logic bench, failed checks" 0 logic
         logic_reset "reset test, unknown outputs" 0 logic
