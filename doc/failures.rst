@@ -227,3 +227,56 @@ Unit swap hidden by the turned drawing
    stay the same and LVS could not see it, though the common centroid would be lost. The planted fault is now a slip
    that the strips invite: the far-end dummy's tie drawn at the bottom, where only the first
    dummy's gate pad is, which shorts the last finger's gate to its source.
+
+Behavioural model
+-----------------
+
+Agreement read at one gain code
+   The model fitted the equalizer at gain 4 only and was compared with the same sweeps, so its
+   agreement row read 0.03 dB while at gain 0, eq 6 it missed the transistors by 0.7 to 1.25 dB
+   and 5.5 to 6.8 degrees at 1.5 GHz: the VGA's input loads the equalizer differently at each
+   gain code. Fix: the splitter, equalizer and VGA are fitted at every (eq, gain) pair that the
+   bench sweeps, the model stops at a pair it does not hold, and the row is the worst over every
+   swept pair, each run in Icarus.
+
+Compression taken at the eye code for every code
+   Each stage kept one 1-dB input, read at eq 6, gain 4 and applied at every code, so the model's
+   chain compressed at 50 to 82 mVpp at gain 0, eq 0 against 139 to 170 mVpp on the p1db bench.
+   Fix: each stage's compression is fitted at the pair it is used at, from steps at two to four
+   levels, and a stage whose largest step is compressed by less than 0.1 dB fails the bench.
+
+VGA at gain 0 unreadable in the chain
+   At gain 0, eq 0 the equalizer saturates (0.275 V peak at its output) before the VGA compresses:
+   over the core's steps the VGA's gain rose by 0.08 dB instead of falling. Fix: the VGA is stepped
+   alone at the equalizer's output level. Stepped to 0.65 V peak it was 0.57 dB compressed at tt,
+   but at ff_cold its gain still rose by 0.13 dB there and the bench failed; it is now stepped to
+   0.9 V peak, past what the equalizer can deliver, so that its limiter is read at every corner.
+
+Codes switched inside one transient
+   Stepping every pair inside one transient, with the code pins switched between steps, read the
+   chain 2 to 4 dB low one period after an eq switch: the equalizer's tail gates settle through
+   their switches and disturb vbn for nanoseconds. Stepping the whole core at all nine pairs
+   instead took 134 s of block deck at tt against 35 s. Fix: the core is stepped at gain 0, eq 0
+   alone (the preamplifier and splitter compressed alike to 0.01 dB at all nine pairs), and the
+   equalizer with its VGA is stepped at each pair in a deck of its own.
+
+Tanh too soft for the splitter and equalizer
+   With a tanh fitted to each stage's steps, the model's 1-dB input at gain 0, eq 0 was 139.4 mVpp
+   against 158.4 on the transistors in the same bench (1.11 dB, tt). A tanh loses gain as the square
+   of its input, the splitter and equalizer as its 2.5th to 2.7th power, so the tanh fitted to the
+   largest steps overstated the loss near the chain's 1-dB input. Fix: a limiter
+   x / (1 + |x/S|^N)^(1/N) whose order N is fitted with its scale.
+
+VGA's gain rises at gain 0
+   With limiters of fitted order, the model's 1-dB input at gain 0, eq 0 read 0.21 to 0.38 dB
+   from the transistors at tt, ss_hot and ss_cold, but 137.2 against 154.5 mVpp (1.03 dB) at
+   ff_cold. The VGA's triode degeneration raises its gain at gain 0 by 0.1 to 0.3 dB over the
+   swings that the equalizer gives it (alone at ff_cold: +0.19 dB at 0.5 V peak), so the chain
+   compresses less than the sum of its other stages, and a limiter can only lose gain. Fix: a
+   cubic expansion of the VGA at gain 0, eq 0, fitted to its steps in the core.
+
+Equalizer stepped alone reads less compression
+   Driven differentially from ideal sources, the equalizer at eq 0 lost 0.43 dB at 219 mV peak at
+   tt, against 0.57 dB at 217 mV in the core, where the splitter also hands it a common-mode
+   swing. Not fixed: the eq codes at gain 4 are stepped alone to keep the bench's time; at gain 0,
+   eq 0, where the rows are read, the chain's figure comes from the core.
