@@ -4,9 +4,7 @@
 # imaginary part of each node). model_fit::stage fits the ratio of two nodes with a rational
 # function of chosen orders, by Sanathanan-Koerner iteration on the relative error, and returns
 # it as a gain and a cascade of sections, each a real zero (or none) over a real pole or a pole
-# pair. model_fit::one_db_input turns one measured gain compression into the 1-dB input of a
-# tanh stage, and model_fit::limiter_fit fits a limiter of chosen sharpness to steps at several
-# levels.
+# pair. model_fit::limiter_fit fits a limiter of chosen sharpness to steps at several levels.
 # model_fit::crossing reads a chain's 1-dB input from stepped levels, model_fit::one_db_search
 # finds it on the model, model_fit::worst picks the largest error of a set, and
 # model_fit::cable_lines writes the cable stage of the model. Every proc raises an error on a
@@ -420,58 +418,6 @@ proc model_fit::peaking {fit} {
         }
     }
     return [list [expr {20.0 * log10($best / $reference)}] $where]
-}
-
-# Fundamental gain of x -> tanh(x) for a sine of amplitude u, over its small-signal gain
-proc model_fit::tanh_gain {u} {
-    variable pi
-    if {$u <= 0} {
-        return 1.0
-    }
-    set steps 400
-    set sum 0.0
-    for {set k 0} {$k < $steps} {incr k} {
-        set theta [expr {$pi * ($k + 0.5) / $steps}]
-        set sum [expr {$sum + tanh($u * sin($theta)) * sin($theta)}]
-    }
-    return [expr {2.0 * $sum / $steps / $u}]
-}
-
-# Amplitude over the tanh scale at which a fundamental gain ratio is reached, by bisection
-proc model_fit::tanh_amplitude {ratio} {
-    if {![string is double -strict $ratio] || $ratio <= 0.0 || $ratio >= 1.0} {
-        error "model_fit: a gain ratio of '$ratio' is no compression"
-    }
-    set low 0.0
-    set high 50.0
-    for {set i 0} {$i < 80} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[tanh_gain $middle] > $ratio} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
-}
-
-# 1-dB input amplitude of a tanh stage from one step
-# The stage took input amplitude `amplitude` with a fundamental gain `compression_db` below its
-# small-signal gain (a negative number).
-proc model_fit::one_db_input {amplitude compression_db} {
-    foreach value [list $amplitude $compression_db] {
-        if {![string is double -strict $value]} {
-            error "model_fit: '$value' is not a number"
-        }
-    }
-    if {$amplitude <= 0} {
-        error "model_fit: amplitude $amplitude is not positive"
-    }
-    if {$compression_db >= 0} {
-        error "model_fit: a gain change of $compression_db dB is no compression"
-    }
-    set scale [expr {$amplitude / [tanh_amplitude [expr {pow(10.0, $compression_db / 20.0)}]]}]
-    return [expr {$scale * [tanh_amplitude [expr {pow(10.0, -1.0 / 20.0)}]]}]
 }
 
 # Check that every value of a list is a number

@@ -138,22 +138,6 @@ check "too few points fail" {[catch {model_fit::read_ac [write_file $folder few.
 check "unpaired header fails" {[catch {model_fit::read_ac [write_file $folder pair.txt " frequency real(node_in) imag(node_out)\n"]}]}
 file delete -force $folder
 
-# tanh compression
-check "tanh gain 1 - u^2/4 when small" {abs([model_fit::tanh_gain 0.1] - (1.0 - 0.0025)) < 2e-5} [model_fit::tanh_gain 0.1]
-set scale 0.1
-foreach amplitude {0.05 0.1 0.2} {
-    set change [expr {20.0 * log10([model_fit::tanh_gain [expr {$amplitude / $scale}]])}]
-    set one_db [model_fit::one_db_input $amplitude $change]
-    check "1-dB input from a step at $amplitude V" {[near $one_db [expr {0.712697 * $scale}] 1e-4]} $one_db
-}
-set one_db [model_fit::one_db_input 0.2 [expr {20.0 * log10([model_fit::tanh_gain 1.0])}]]
-check "twice the amplitude, same compression, twice the 1-dB input" {[near $one_db [expr {2.0 * 0.712697 * $scale}] 1e-4]} $one_db
-set check_db [expr {20.0 * log10([model_fit::tanh_gain [expr {$one_db / (2.0 * $scale)}]])}]
-check "fundamental 1 dB down at the 1-dB input" {abs($check_db + 1.0) < 1e-3} $check_db
-check "expansion fails" {[catch {model_fit::one_db_input 0.1 0.2}]}
-check "garbled amplitude fails" {[catch {model_fit::one_db_input x -0.5}]}
-check "zero amplitude fails" {[catch {model_fit::one_db_input 0 -0.5}]}
-
 # limiter: gain falls as u^order while small, and its fit returns a known scale and order
 set small [expr {20.0 * log10([model_fit::limiter_gain 0.05 2.0])}]
 set double [expr {20.0 * log10([model_fit::limiter_gain 0.1 2.0])}]
