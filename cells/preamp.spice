@@ -17,40 +17,41 @@
 * m-copy then has the spread of m fingers.
 .subckt preamp in out ref vbu vdd vss
 * input device M1, 1.4 to 1.7 mA near gm/Id 11 (15 to 19 mS); narrow for Vgs1 and linear range
-* Drawn as four groups of four 4.375 um fingers, each group beside one lone copy finger. Junction areas
-* below are the drawn ones: inner drains and sources are shared by two fingers.
-xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=10.51 as=15.59 pd=74.88 ps=112.2
+* Drawn as sixteen 4.375 um fingers in one strip with the copy's four and a dummy at each end. Every
+* drain and source is shared by two fingers, so each finger has half a column a side; the junction
+* areas on this and the other drawn devices are the extracted ones.
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.18 ad=10.51 as=10.51 pd=74.88 ps=74.88
 * feedback Rf = R_u/2, one pair of units
 xrf1 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrf2 out in vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 * gate sink I3 = 1.6 mA: 76 vbu units of 20.8 uA, I3*Rf = 0.32 V
-xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 mult=76 ad=0.725 as=1.088 pd=5.29 ps=7.935
+xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 mult=76 ad=0.725 as=0.725 pd=5.29 ps=5.29
 * pFET load: 1.8 mA for M1 and 1.6 mA for I3, 164 units of 20.8 uA; L = 0.4 for output resistance
-xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 mult=164 ad=0.58 as=0.87 pd=4.29 ps=6.435
+xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 mult=164 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * pFET gate line: eight units from vbu, each its own instance. M1 takes the load less I3, so a
 * load error grows by 3.4/1.8 in M1; two units gave about 5 % sigma of M1 current.
-xmb0 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb1 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb2 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb3 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb4 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb5 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb6 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmb7 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.906 pd=5.29 ps=6.61
-xmd0 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd1 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd2 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd3 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd4 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd5 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd6 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
-xmd7 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.725 pd=4.29 ps=5.36
+xmb0 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb1 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb2 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb3 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb4 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb5 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb6 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmb7 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmd0 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd1 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd2 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd3 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd4 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd5 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd6 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmd7 pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * reference copy at quarter size: same Vgs1 and I3*Rf, input AC-grounded
-xr1 ref rg vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 ad=5.08 as=5.08 pd=37.36 ps=37.36
+xr1 ref rg vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=0.18 ad=2.63 as=2.63 pd=18.72 ps=18.72
 xrr1 ref rfm vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 xrr2 rfm rg vss sky130_fd_pr__res_high_po w=2.85 l=2.25
-xr3 rg vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=19 mult=19 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrp ref pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=41 mult=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr3 rg vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=19 mult=19 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xrp ref pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=41 mult=41 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * reference gate to ground, 3.6 pF
 xcg1 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg2 rg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -137,6 +137,59 @@ Splitter pair redrawn as fingers
    (a fixed-input schematic run of both versions), so the tail margin at the 1-dB input is read
    again in every compression run.
 
+Copy on diffusion islands of its own
+   The first drawing put each finger of M1's copy, and each unit of the copy's pFET load and I3
+   sink, on a diffusion island of its own (SA = SB = 0.29 um), while M1, the loads and the sinks
+   stood in strips of four. The kit's length-of-diffusion terms move threshold and mobility with
+   1/(SA + L/2) + 1/(SB + L/2), and Magic writes no SA or SB, so the capacitance extraction did not
+   see it: with the drawn SA and SB added to the extracted netlist (a run beside CI), out - ref read
+   -57 to -64 mV at every corner and M1 ran 35 to 47 % above its extracted current. Fix: every row
+   is one continuous strip with a dummy finger at each end, and the copy's fingers stand inside the
+   strips of the devices that they copy, placed so that each matched group has the same mean of
+   that sum (per um: M1 0.571 and its copy 0.605; loads 0.276, their copy 0.276 and the diode
+   0.280; sinks 0.305, their copy 0.304 and the gate line 0.298). The same check on the new
+   drawing, the operating point of the s11 deck of the drawn blocks with each group's drawn SA and
+   SB added to its extracted fingers (beside CI, 2026-12-20), gives out - ref of -0.38 to -0.39 mV
+   at all four corners and M1's current 2.8 to 3.3 % above the extracted one.
+
+Supply straps and vias over their current limits
+   In the first drawing each load row sent 2.2 mA along 118 um of 0.7 um metal2 (3.2 mA/um against
+   2.8) into one via2 cut (4.6 times its 0.48 mA), and vss and in ran over their via limits too.
+   With wire resistance extracted (the drawn blocks beside CI) the drop starved M1 from 1.54 to
+   1.26 mA at tt, and worst |S11| read -10.3 dB at ss_hot. Fix: vdd and vss on 2.4 um metal3 straps
+   through the middle of the arrays, and every rail, via and contact array sized by hand to the
+   kit's limits with 20 % margin (the figures stand beside each in the layout script). With wire
+   resistance M1 now carries 1.48 mA at tt and worst |S11| reads -11.87 dB at ss_hot (the drawn
+   blocks with wire resistance, beside CI, 2026-12-20).
+
+Long input and output wiring
+   in and out ran to metal3 trunks at the block's left edge: 278 um of metal3 on out (104 fF) and
+   202 um on in (63 fF), about 1.5 dB of S11 at ss_hot. Fix: the devices stand in one column,
+   sinks, M1, Rf and loads from the bottom, with in and out on spines of 37 and 50 um on its axis,
+   labelled where they meet M1. The wiring on out and in is still 103 and 64 fF in the sign-off
+   extraction: most of it now lies in the drain columns of the 164 load units and their rails,
+   which the trunks no longer hide. Worst |S11| at ss_hot moved from -13.79 to -13.87 dB, and the
+   block's wiring fell from 983 to 853 fF and its area from 12,534 to 9,557 um2 (sign-off run of
+   the drawn blocks, 2026-12-20).
+
+Degeneration in M1's contacts
+   With metal over each of M1's sources only where its rail crosses, and the ports at the middles
+   of their spines, the extraction with wire resistance put 5.1 ohm between M1's sources and the
+   vss port and 6.0 ohm between its drains and the out port; local interconnect runs at about
+   75 ohm/um along a column. Fix: in and out labelled where they meet M1 (4.3 and 5.0 ohm), and
+   M1's sources covered whole (2.8 ohm). Its drains keep metal over their rail only, which saves
+   5 fF on out for 1.6 ohm.
+
+Gate pads on one side move the device
+   Given gate contacts on top only, the kit's generator centres the cell and not the channel: the
+   channel sits 0.155 um (5/0.5) and 0.18 um (4/0.4) below the cell's origin. The wiring, drawn
+   from the channel's centre, gave 116 metal1 spacing errors. Fix: the style table holds that
+   offset and the strips are placed by it.
+
+Latch-up distance in the load well
+   With the well's tap strips 15.1 um from the middle of the 27 um load strips, Magic reported five
+   P-diffusion places beyond 15 um of an N-tap (LU.3). Fix: tap strips 0.8 um closer.
+
 VGA and boost
 -------------
 
