@@ -147,10 +147,11 @@ Copy on diffusion islands of its own
    is one continuous strip with a dummy finger at each end, and the copy's fingers stand inside the
    strips of the devices that they copy, placed so that each matched group has the same mean of
    that sum (per um: M1 0.571 and its copy 0.605; loads 0.276, their copy 0.276 and the diode
-   0.280; sinks 0.305, their copy 0.304 and the gate line 0.298). The same check on the new
-   drawing, the operating point of the s11 deck of the drawn blocks with each group's drawn SA and
-   SB added to its extracted fingers (beside CI, 2026-12-20), gives out - ref of -0.38 to -0.39 mV
-   at all four corners and M1's current 2.8 to 3.3 % above the extracted one.
+   0.280; sinks 0.305, their copy 0.304 and the gate line 0.298). On the new drawing the stress
+   run of the drawn blocks (``sweeps/layout_stress.toml``, 2026-12-20) prints out - ref of -0.38
+   to -0.39 mV at the four corners and worst |S11| of -14.17 dB at ss_hot; the s11 deck's
+   operating point run by hand with the same SA and SB puts M1 2.8 to 3.3 % above its extracted
+   current.
 
 Supply straps and vias over their current limits
    In the first drawing each load row sent 2.2 mA along 118 um of 0.7 um metal2 (3.2 mA/um against
