@@ -20,15 +20,16 @@ all: build
 
 build: $(GENERATED) $(LAYOUTS)
 
-# drawn blocks, Magic Tcl from the kit's device generators
+# drawn blocks, Magic Tcl from the kit's device generators, each with its finger file
 # Magic can exit 0 after a script error, so the old layout is removed first and an empty one fails.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	@rm -f $@
+	@rm -f $@ $(@D)/$*.fingers
 	@echo "layout: drawing $@, log in $(@D)/$*.log"
 	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 	    || { tail -n 40 $*.log; echo "layout: magic failed on $<"; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+	@test -s $(@D)/$*.fingers || { echo "layout: $(@D)/$*.fingers was not written"; exit 1; }
 
 # layout pictures for the datasheet, from whichever layouts are built
 .PHONY: pictures
