@@ -4,12 +4,10 @@
 * Rf = R_u/2 (200 ohm) gives a gain near 2 at Rin near 70 ohm.
 * M1's current is the pFET load's current less I3, so a small error of the load is a large error of
 * M1. The load is therefore L = 0.4: at ss, 1.62 V, 0 C its copy holds 0.86 of the diode's current at
-* 0.45 V of Vsd, where L = 0.15 held 0.65 and starved M1 (the cause of the poor match there).
-* W = 4 keeps the drain capacitance low, which sets the 1.5 GHz match.
+* 0.45 V of Vsd. W = 4 keeps the drain capacitance low, which sets the 1.5 GHz match.
 * The long load also raises RL, so Rin = 75 ohm asks only about 16 mS, and M1 runs near a gm/Id of 11.
-* Bias: M1, I3 and the whole pFET load run from the untrimmed vbu. With I3 on the trimmed line, out
-* moved with the code and M1's output resistance turned that into 1.5 mV of V(in) a code step, which
-* the board capacitor then held as offset through the data run. I3*Rf still tracks the poly spread,
+* Bias: M1, I3 and the whole pFET load run from the untrimmed vbu, so V(in) does not move with the
+* trim code, which the board capacitor would hold as offset. I3*Rf still tracks the poly spread,
 * because the reference current is a voltage over res_high_po.
 * Output level: out = Vgs1 + I3*Rf. Vgs1 is about 0.85 V at ss, 1.62 V, 0 C, so I3*Rf = 0.32 V puts out
 * near 1.17 V there: the splitter's tail keeps 0.25 V and the load 0.30 V at the 1-dB input.
@@ -29,7 +27,7 @@ xm3 in vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=76 mult=76 ad=0.725 as=0.
 * pFET load: 1.8 mA for M1 and 1.6 mA for I3, 164 units of 20.8 uA; L = 0.4 for output resistance
 xmp out pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 m=164 mult=164 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * pFET gate line: eight units from vbu, each its own instance. M1 takes the load less I3, so a
-* load error grows by 3.4/1.8 in M1; two units gave about 5 % sigma of M1 current.
+* load error grows by 3.4/1.8 in M1, and the line's own mismatch must stay small.
 xmb0 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xmb1 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xmb2 pu vbu vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=0.725 as=0.725 pd=5.29 ps=5.29

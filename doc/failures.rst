@@ -23,6 +23,11 @@ Input level moved with the trim code
    40 mV of output offset in the first eye run. Fix: I3 and the whole pFET load run from the
    untrimmed vbu; V(in) now moves by less than 0.01 mV from code 0 to 31.
 
+Gate line of two units
+   The pFET load's gate line first came from two vbu units. M1 takes the load less I3, so the
+   line's mismatch grows by 3.4/1.8 in M1, and two units gave about 5 % sigma of M1's current.
+   Fix: eight units, each its own instance.
+
 Vgs1 above the plan
    Vgs1 is about 0.75 to 0.85 V in this kit, not 0.65 V, so I3·Rf = 0.45 V would crowd the pFET
    load. Fix: I3·Rf = 0.32 V.
