@@ -218,3 +218,105 @@ Headroom at the 1-dB input, from the p1db run again at the crossings: the least 
 preamplifier is 0.357 V (fs_cold) and the least splitter tail is 0.258 V (ss_cold_low_rc and
 sf_cold), over the 0.25 V that the plan budgets. Read through the earlier flat window, the 1-dB
 inputs were higher and the tail fell to 0.242 V at ss_cold_low_rc.
+
+Drawn blocks with wire resistance
+---------------------------------
+
+Sign-off extracts the preamplifier and the splitter with capacitance only, which sees no wire
+resistance. ``make layout-rc`` extracts both with wire resistance as well
+(``sweeps/layout_rc.toml``) and runs the preamplifier's S11 bench and the splitter's bench at the
+four corners. The table gives the run of commit c0ba9eb on 2026-12-20, extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - worst \|S11\| to 1.5 GHz (dB)
+     - at most -10
+     - -17.85
+     - -11.87
+     - -13.39
+     - -19.17
+   * - worst \|S11\| to 1 GHz (dB), stretch
+     - at most -15
+     - -23.51
+     - -14.40
+     - -16.52
+     - -19.17
+   * - splitter gain at 1.5 GHz (dB)
+     - 0.5 to 4.5
+     - 2.08
+     - 1.16
+     - 1.77
+     - 3.37
+   * - preamplifier out - ref (mV)
+     - a few mV
+     - 1.76
+     - 1.51
+     - 1.63
+     - 2.01
+
+Every limit holds. The stretch figure to 1 GHz misses at ss_hot by 0.6 dB; it gates nothing. The
+first drawing gave -10.30 dB of S11 and -0.19 dB of splitter gain at ss_hot in the same run
+(Design failures, sections Preamplifier layout and Splitter layout, second drawing).
+
+Drawn blocks with diffusion stress
+----------------------------------
+
+The kit's MOS models carry the length-of-diffusion stress effect, but Magic writes no ``sa`` or
+``sb``. The layout scripts write each finger's channel and its drawn SA and SB beside the GDS
+(``build/layout/CELL.fingers``), and ``make layout-stress`` adds them to the netlist of
+``signoff extract`` (``scripts/stress.tcl``, matched by position through Magic's flat extraction)
+and runs the same benches on it (``sweeps/layout_stress.toml``). The table gives the run of commit
+c0ba9eb on 2026-12-20, extracted layout with the drawn stress.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - worst \|S11\| to 1.5 GHz (dB)
+     - at most -10
+     - -25.34
+     - -14.17
+     - -16.70
+     - -16.06
+   * - worst \|S11\| to 1 GHz (dB), stretch
+     - at most -15
+     - -25.34
+     - -17.91
+     - -21.92
+     - -16.06
+   * - splitter gain at 1.5 GHz (dB)
+     - 0.5 to 4.5
+     - 2.64
+     - 1.74
+     - 2.39
+     - 3.94
+   * - preamplifier out - ref (mV)
+     - a few mV
+     - -0.39
+     - -0.38
+     - -0.39
+     - -0.39
+   * - splitter output offset (mV)
+     - a few mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+
+Every limit holds. In the first drawing the copy's fingers were lone islands (SA = SB = 0.29 um)
+and out - ref was -57 to -64 mV with the drawn stress. The mean of 1/(SA+L/2) + 1/(SB+L/2) over
+each matched group, from the finger files, is 0.571 and 0.605 per um for M1 and its copy, 0.276
+for both pFET loads, 0.305 and 0.304 for the I3 sinks and their copy, 0.891 for both sides of the
+splitter's pair and 0.144 for both its tails.
