@@ -420,3 +420,96 @@ part named in the last column; none is built yet.
        adaptation restarts from the top eq code at reset and on loss of transitions.
      - Built with the DC restoration and with automatic equalization: the stress-pattern eye at
        a long cable and a low code, and the model's convergence record with the stress pattern.
+
+Review of the drawn core
+------------------------
+
+The two drawn blocks were read as a layout designer would, re-extracted with wire resistance and
+with each finger's drawn SA and SB, and their benches run again at the four corners. The first
+drawing passed sign-off only because capacitance-only extraction sees neither. The cases below
+were found that way and are now fixed; the runs that cover them are ``make layout-rc`` and
+``make layout-stress`` (figures in Corners beside CI, sections Drawn blocks with wire resistance
+and Drawn blocks with diffusion stress).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Each copy finger of the preamplifier (M1's copy, its pFET load and its sink) was a lone
+       diffusion island at SA = SB = 0.29 um, while M1's fingers sat in strips. With the drawn
+       stress, out - ref was -57 to -64 mV and the splitter's output offset -89 to -103 mV, about
+       the eye's least one-sided opening after the offset loop's 53 mV of range.
+     - high
+     - M1 and its copy, the loads and the sinks are continuous strips with end dummies, the
+       copy's fingers inside, placed for equal mean stress; the pFET diode sits 6.9 um from the
+       well edge.
+     - ``make layout-stress``: out - ref -0.39 mV at every corner.
+   * - 45
+     - The preamplifier's supply straps and vias ran over the kit's current limits (a load row's
+       2.2 mA into one via2, 4.6 times its limit); the drop starved M1 to 1.26 mA, and S11 at
+       ss_hot read -10.3 dB with wire resistance.
+     - high
+     - Every strap and via array sized by hand, with its current and cut count in the script;
+       vdd and vss on metal3 straps through the middle of the arrays.
+     - ``make layout-rc``: S11 -11.87 dB at ss_hot, M1 at 1.48 mA at tt.
+   * - 46
+     - The splitter missed its gain row with wire resistance (-0.19 dB at ss_hot against 0.5 dB):
+       single via2 cuts on the tail tracks and vss resistance cut both tails.
+     - high
+     - Via arrays and wide tracks, the degeneration between the source columns, vdd and vss fed
+       from the centre, the loads common-centroid.
+     - ``make layout-rc``: 1.16 dB at ss_hot.
+   * - 47
+     - Long and unequal 1.5 GHz wiring: out on 278 um of metal3, in on 202 um; the splitter's
+       outputs coupled unequally (outp to tail 12.5 fF against outn to tailr 6.3 fF).
+     - medium
+     - out and in on short central spines (50 and 37 um); the splitter's lower half is its upper
+       half turned 180 degrees with the sides swapped, so each coupling equals its image.
+     - Sign-off extraction: outn to tail and outp to tailr 22.4 fF each; the ``s11`` rows.
+   * - 48
+     - Sign-off sees neither effect.
+     - medium
+     - Two runs beside CI: wire resistance, and the drawn SA and SB of every finger, written by
+       the layout scripts and added to the netlist of ``signoff extract``.
+     - ``make layout-rc`` and ``make layout-stress``; ``tests/stress.test.tcl``.
+   * - 49
+     - The splitter's planted fault (one pair unit on the other side of the quad) would be drawn
+       in both halves of the turned drawing and leave the netlist unchanged.
+     - low
+     - The fault is now a slip that the strips invite: the far-end dummy's tie drawn at the
+       bottom, which shorts the last finger's gate to its source.
+     - ``signoff/agrim_layout.toml``, fault ``splitter_dummy_tie_slipped``.
+   * - 50
+     - The model was compared with the sweeps it was fitted to, at gain 4 only; against its own
+       gain-0 sweep at eq 6 it missed by 0.71 to 1.25 dB at 1.5 GHz.
+     - high
+     - The splitter, equalizer and VGA are fitted at every (eq, gain) pair that the model is
+       used at, and ``agreement_db`` is the worst over every swept pair, each run in Icarus.
+     - Row ``model_agreement``; the model bench prints its eye at the eye code.
+   * - 51
+     - The model compressed every stage at the 1-dB input of the eye code, so at gain 0, eq 0 its
+       chain compressed at 50 to 82 mVpp where the transistors compress at 139 to 170 mVpp.
+     - high
+     - Each stage's limiter is fitted to stepped tones at the pair it is used at, and a stage
+       whose compression is too small to read fails the bench.
+     - Row ``model_compression``, against the bench's own transistor steps at gain 0, eq 0.
+   * - 52
+     - No noise figure was given.
+     - medium
+     - A ``.noise`` estimate at the eye code, integrated from 1 MHz to 3 GHz, against half the
+       eye height of a short PRBS7 run at the same code.
+     - Row ``noise_margin`` at every corner.
+   * - 53
+     - Benches named for their analysis, deck builders among the measurement scripts, unstamped
+       decks, and the reference and DAC written out unit by unit.
+     - low
+     - Benches named after their blocks, deck builders in ``benches/``, each written deck
+       stamped with its script, unit subcircuits in ``bias_ref`` and ``idac``, and the block
+       benches' held code in one include.
+     - None needed.
