@@ -30,13 +30,18 @@ design is in Output offset correction: plan).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
-Magic Tcl from the kit's device generators (`layout/`), pass DRC and LVS, and are simulated from
-their capacitance extraction in every bench of the chain. The other blocks are schematics with
+Magic Tcl from the kit's device generators (`layout/`) with every matched device in continuous
+strips with end dummies and every strap and via sized to the kit's current limits, pass DRC and
+LVS, and are simulated from their capacitance extraction in every bench of the chain. Beside CI
+they are also run with wire resistance and with each finger's drawn diffusion stress (Corners
+beside CI, sections Drawn blocks with wire resistance and Drawn blocks with diffusion stress).
+The other blocks are schematics with
 junction areas on every device and estimated wire loads. The calibration search is synthesisable
 SystemVerilog: it runs in ngspice through d_cosim with Icarus, has a self-checking bench around a
 real-number model of the DAC, replica and comparator, and goes through the stock OpenROAD flow on
 sky130_fd_sc_hd. A real-number SystemVerilog model of the chain (`model/`), fitted at each corner
-to that corner's transistor runs, carries the records too long for CI: compression and THD over
+to that corner's transistor runs at every (eq, gain) pair that it is used at, carries the records
+too long for CI: compression and THD over
 amplitude, the eye over eq code and cable length, and the calibration over the untrimmed spread.
 The datasheet is `doc/datasheet.rst`.
 
@@ -167,7 +172,9 @@ listed in `signoff/pending`.
 | `make crossed` | each block's short benches at the ten crossed corners of `sweeps/crossed.toml` |
 | `make sweep-untrimmed` | the untrimmed I·R over 0, 27 and 85 C at every corner, locked and crossed |
 | `make pictures` | the layout pictures in `doc/` |
-| `make model-compression` | the model's gain at 752 MHz and THD at 100 MHz over input amplitude, at the eye code, from the model bench's fit at tt |
+| `make layout-rc` | the drawn blocks' S11 and splitter benches at every corner, extracted with wire resistance |
+| `make layout-stress` | the same benches with each finger's drawn SA and SB added to the extracted netlist |
+| `make model-compression` | the model's gain at 752 MHz and THD at 100 MHz over input amplitude, at the eye code and at gain 0, eq 0, from the model bench's fit at tt |
 | `make model-eye` | the eye on the model at every eq code through 0 to 18 dB of cable at 1.5 GHz, from the model bench's fit at tt |
 | `make model-calibration` | the calibration on the trim model with the real search over untrimmed I·R from 0.78 to 1.45, with and without comparator offset |
 | `make results` | the results tables of this README and the datasheet, from the last whole `signoff run` in `build/` |
