@@ -287,6 +287,26 @@ Unit swap hidden by the turned drawing
    that the strips invite: the far-end dummy's tie drawn at the bottom, where only the first
    dummy's gate pad is, which shorts the last finger's gate to its source.
 
+Middle units' outputs on one via2 cut
+   Each middle pair unit's output column crosses the resistor row and landed on the other half's
+   collector through a single via2 cut, which carried the unit's whole drain current: 0.375 mA at
+   tt and about 0.445 mA at ff_cold with low poly, 78 and 93 % of the 0.48 mA a cut, with twice
+   the via resistance of the end units, whose drops land on two cuts. Fix: the crossing columns
+   widen outwards from 0.6 to 1.0 um over the far collector and land on two cuts, as the drops
+   do (two cuts at each of the four landings, counted in the GDS). The gain at 1.5 GHz stays
+   within 0.01 dB: 2.42, 1.50, 2.15 and 3.75 dB at tt, ss_hot, ss_cold and ff_cold with
+   capacitance only, 2.06, 1.13, 1.75 and 3.35 dB with wire resistance (``signoff sim`` of
+   ``signoff/agrim_layout.toml`` and ``sweeps/layout_rc.toml``, splitter, extracted layout).
+
+Tap strips without metal
+   The substrate tap strip between each pair row and its tail strip was diffusion and local
+   interconnect with contacts only, 64.8 um long and 0.5 um wide, reaching the ring at its two
+   ends: its middle sat about 415 ohm from the ring (12.8 ohm a square). Fix: first metal along
+   the whole strip with a row of contacts, 0.29 um from the gate drops, about 4 ohm from the ring
+   at its middle by the same count. With the two-cut landings it adds 5 fF of wiring (477.3 to
+   482.3 fF), mostly to vss, and moves no coupling of an output by more than 0.1 fF; each still
+   equals its image (capacitance extraction, ``signoff run signoff/agrim_layout.toml``).
+
 Behavioural model
 -----------------
 

@@ -133,9 +133,11 @@ set gap_tail {-14.8 -12.8}
 set gap_tailr {-10.0 -8.0}
 set gap_tail_right {12.8 14.8}
 set gap_tailr_right {10.4 12.4}
-# output columns: the end units drop to the resistor row, the middle units cross it
+# output columns: the end units drop to the resistor row, the middle units cross it and widen
+# outwards where they land on the far collector
 set drop_x {-20.9 -19.9 16.75 17.75}
 set cross_x {-6.9 -6.3 1.65 2.25}
+set landing_x {-7.3 -6.3 1.65 2.65}
 set input_x {-23.4 -22.8}
 set bias_x {-31.1 -30.5}
 set vss_x {-1.25 1.25}
@@ -176,7 +178,7 @@ foreach role $resistor_roles {
 proc pair_row {} {
     global pair_cell pair_pitch pair_fingers unit_x unit_side pair_y pair_drain pair_source
     global lower_gates upper_gates gap_tail gap_tailr gap_tail_right gap_tailr_right drop_x cross_x
-    global collector turn
+    global landing_x collector turn
     set nets {A {gate inp drain outn source tail} B {gate inn drain outp source tailr}}
     set row [expr {$turn > 0 ? "upper" : "lower"}]
     set unit 0
@@ -254,8 +256,8 @@ proc pair_row {} {
         set right [expr {$column0 + 10 * $pair_pitch + 0.2}]
         switch $unit {
             1 {set column [lrange $drop_x 0 1]; set far 0}
-            2 {set column [lrange $cross_x 0 1]; set far 1}
-            3 {set column [lrange $cross_x 2 3]; set far 1}
+            2 {set column [lrange $cross_x 0 1]; set landing [lrange $landing_x 0 1]; set far 1}
+            3 {set column [lrange $cross_x 2 3]; set landing [lrange $landing_x 2 3]; set far 1}
             4 {set column [lrange $drop_x 2 3]; set far 0}
         }
         lassign $column c0 c1
@@ -266,8 +268,10 @@ proc pair_row {} {
         via2 [expr {$c0 + 0.1}] [expr {$pair_y + $d0 + 0.15}] [expr {$c1 - 0.1}] [expr {$pair_y + $d1 - 0.15}]
         lassign $collector k0 k1
         if {$far} {
-            # across the resistor row to the other half's collector
+            # across the resistor row to the other half's collector, 1 um wide over it
             rect m3 $c0 [expr {-$k1}] $c1 [expr {$pair_y + $d1}]
+            lassign $landing l0 l1
+            rect m3 $l0 [expr {-$k1}] $l1 [expr {-$k0}]
         } else {
             rect m3 $c0 $k0 $c1 [expr {$pair_y + $d1}]
             # two via2 cuts onto the collector
@@ -278,11 +282,11 @@ proc pair_row {} {
 
 # Collector joins of the middle units of the other half: their columns end on this collector
 proc collector_landings {} {
-    global cross_x collector
+    global landing_x collector
     lassign $collector k0 k1
-    foreach {c0 c1} $cross_x {
-        # the turned copy's crossing column arrives at minus this x: one via2 cut, 0.375 mA of
-        # its 0.48 mA
+    foreach {c0 c1} $landing_x {
+        # the turned copy's crossing column arrives at minus this x: 0.375 mA, 0.445 mA at
+        # ff_cold with low poly, on two via2 cuts as at the drops
         via2 [expr {-$c1 + 0.1}] [expr {$k0 + 0.1}] [expr {-$c0 - 0.1}] [expr {$k1 - 0.1}]
     }
 }
@@ -441,12 +445,16 @@ proc gate_tracks {} {
     lassign [dict get $upper_gates inn] g0 g1
     rect m3 [expr {-$i1}] 0 [expr {-$i0}] $g1
     # substrate tap strip between the pair and the tail strip, joined to the ring
+    # First metal and contacts along it, 0.29 um from the gate drops: on local interconnect
+    # alone its middle would sit about 415 ohm from the ring, on first metal about 4 ohm.
     lassign $tap_y y0 y1
     set x0 [expr {-$ring_x - $ring_width}]
     set x1 [expr {$ring_x + $ring_width}]
     rect psd $x0 $y0 $x1 $y1
     rect li $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
     rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y1 - 0.165}]
+    rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y1 - 0.165}]
 }
 
 # Both halves
