@@ -196,6 +196,21 @@ Latch-up distance in the load well
    With the well's tap strips 15.1 um from the middle of the 27 um load strips, Magic reported five
    P-diffusion places beyond 15 um of an N-tap (LU.3). Fix: tap strips 0.8 um closer.
 
+Wire in series with Rf
+   With wire resistance extracted (the drawn blocks beside CI), the net solved from the extraction
+   put 4.2 ohm between the out port and Rf and 4.0 ohm between the in port and Rf (8.2 ohm on
+   200 ohm), and worst |S11| read -11.87 dB at ss_hot and -14.40 dB to 1 GHz against the 1-GHz
+   stretch figure of -15. Each Rf head met its rail through 14 via1 cuts on a 0.8 um metal2 rail.
+   Fix: via1 over each head's whole metal1 (35 cuts) and 1.6 um rails laid over the resistor
+   bodies, meeting their spines through 12 via2 cuts: 3.6 and 3.4 ohm, and -11.91 dB at ss_hot,
+   -14.46 dB to 1 GHz (still short of -15), -17.93 dB at tt. The capacitance-only sign-off figure
+   at ss_hot moved from -13.87 to -13.85 dB. Full-head vias on the 0.8 um rails alone gave 7.9 ohm
+   and -11.88 dB. About 5 ohm a head stays that the rails and vias do not account for; by the
+   extractor's 152 ohm a cut it is most likely the heads' polysilicon contacts, which the kit's
+   resistor model also carries as its end resistance, so that run may count them twice. The rest of the loss to wire resistance at tt (-24.5 to
+   -17.9 dB) lies elsewhere: M1's sources sit 2.6 ohm from the vss port, and its drains 5.0 ohm
+   from the out port.
+
 VGA and boost
 -------------
 

@@ -326,13 +326,17 @@ lassign [strip input_strip n18 4.375 0.18 $axis $y_input ARAAAAAARA \
     {in {3.0 3.5} rg {3.9 4.4}} 1] input_left input_right
 
 # Resistor row: Rf pair outside, the copy's pair inside, a shorted dummy at each end
-# Rf carries 1.9 mA, 0.95 mA a unit: each pad has 14 via1 cuts (4.1 mA) onto a 0.8 um metal2
-# rail (2.2 mA), which meets its spine through 6 via2 cuts (2.9 mA). The copy's string carries
+# Rf carries 1.9 mA, 0.95 mA a unit: each head has 35 via1 cuts (10 mA) over its whole metal1
+# onto a 1.6 um metal2 rail (4.5 mA), which meets its spine through 12 via2 cuts (5.8 mA). The
+# rails lie over the resistor bodies to halve their resistance; the polysilicon contacts of the
+# heads keep about 5 ohm a head in the extraction with wire resistance. The copy's string carries
 # 0.5 mA through 4 via1 cuts (1.2 mA) at each end and 2 via2 cuts (1.0 mA).
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 2.25 guard 0]
 set y_resistor [expr {$y_input + 4.4 + 0.6 + 3.3}]
 set resistor_pitch 4.5
-set resistor_bands {out {1.2 2.0} rg {2.3 3.0} ref {2.3 3.0} in {-2.0 -1.2}}
+set resistor_bands {out {0.4 2.0} rg {2.3 3.0} ref {2.3 3.0} in {-2.0 -0.4}}
+# Rf heads take via1 over their whole metal1
+set resistor_heads {out {1.2 3.085} in {-3.085 -1.2}}
 # the copy's ref pad lies under the ref spine, so its via and rail stay there
 lassign $spine(ref) s0 s1
 set resistor_via(ref) [list [expr {$axis + $s0}] [expr {$axis + $s1}]]
@@ -349,6 +353,10 @@ foreach {name top bottom} {dummy_left vss vss feedback1 out in copy_feedback2 rg
         set v1 [expr {$x + 1.25}]
         if {[info exists resistor_via($net)]} {
             lassign $resistor_via($net) v0 v1
+        }
+        if {[dict exists $resistor_heads $net]} {
+            lassign [dict get $resistor_heads $net] b0 b1
+            rect metal2 $v0 [expr {$y_resistor + $b0}] $v1 [expr {$y_resistor + $b1}]
         }
         rect via1 [expr {$v0 + 0.05}] [expr {$y_resistor + $b0 + 0.06}] [expr {$v1 - 0.05}] [expr {$y_resistor + $b1 - 0.06}]
         lappend resistor_reach($net) $v0 $v1
