@@ -513,3 +513,42 @@ and Drawn blocks with diffusion stress).
        stamped with its script, unit subcircuits in ``bias_ref`` and ``idac``, and the block
        benches' held code in one include.
      - None needed.
+
+The redrawn blocks were then read by a reviewer new to them, as a layout designer would, with
+their scripts, pictures, finger files and the runs beside CI. It found three cases and checked the
+rest sound: every finger file against the drawing (358 and 244 fingers to 5 nm), the matched
+groups' mean stress and centroids, the end dummies, the cut counts of every strap and via
+against the current limits, and the symmetry of the splitter's couplings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - With wire resistance the preamplifier's S11 at ss_hot is -11.87 dB to 1.5 GHz and -14.40
+       dB to 1 GHz, against -13.87 and -17.46 dB with capacitance only: 8.2 ohm of wire sits in
+       series with Rf, 5.0 ohm between out and M1's drains and 2.6 ohm under M1's sources.
+     - medium
+     - Rf's heads on via1 over their whole metal1, 1.6 um rails and 12 via2 cuts to the spines:
+       6.9 ohm in series with Rf and -14.46 dB to 1 GHz at ss_hot. About 5 ohm a head stays in
+       the heads' poly contacts. The locked row holds; the stretch figure stays unmet beside CI
+       (``signoff/pending``, ``layout_rc_s11_stretch``).
+     - ``make layout-rc``.
+   * - 55
+     - Each middle pair unit of the splitter lands its output on the far collector through one
+       via2 cut: 0.375 mA at tt and 0.445 mA at ff_cold with low poly, 93 % of the cut's limit.
+     - low
+     - The crossing columns widen to 1.0 um over the far collector, so two cuts land, as at the
+       end units' drops.
+     - Cut count in the GDS; ``make layout-rc``.
+   * - 56
+     - The splitter's substrate tap strips between the gate channels had no metal: their middle
+       sat about 415 ohm from the ring.
+     - low
+     - Metal1 with a full row of contacts along each strip, about 4 ohm from the ring.
+     - DRC and LVS in ``signoff/agrim_layout.toml``.
