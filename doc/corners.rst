@@ -225,7 +225,7 @@ Drawn blocks with wire resistance
 Sign-off extracts the preamplifier and the splitter with capacitance only, which sees no wire
 resistance. ``make layout-rc`` extracts both with wire resistance as well
 (``sweeps/layout_rc.toml``) and runs the preamplifier's S11 bench and the splitter's bench at the
-four corners. The table gives the run of commit c0ba9eb on 2026-12-20, extracted layout.
+four corners. The table gives the run of commit 3adfcc6 on 2026-12-20, extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -238,31 +238,31 @@ four corners. The table gives the run of commit c0ba9eb on 2026-12-20, extracted
      - ff_cold
    * - worst \|S11\| to 1.5 GHz (dB)
      - at most -10
-     - -17.85
-     - -11.87
-     - -13.39
-     - -19.17
+     - -17.94
+     - -11.91
+     - -13.44
+     - -19.12
    * - worst \|S11\| to 1 GHz (dB), stretch
      - at most -15
-     - -23.51
-     - -14.40
-     - -16.52
-     - -19.17
+     - -23.70
+     - -14.46
+     - -16.60
+     - -19.12
    * - splitter gain at 1.5 GHz (dB)
      - 0.5 to 4.5
-     - 2.08
-     - 1.16
+     - 2.07
+     - 1.15
      - 1.77
      - 3.37
    * - preamplifier out - ref (mV)
      - a few mV
-     - 1.76
-     - 1.51
-     - 1.63
-     - 2.01
+     - -0.16
+     - -0.12
+     - -0.01
+     - -0.29
 
-Every limit holds. The stretch figure to 1 GHz misses at ss_hot by 0.6 dB; it gates nothing. The
-first drawing gave -10.30 dB of S11 and -0.19 dB of splitter gain at ss_hot in the same run
+Every limit holds. The stretch figure to 1 GHz misses at ss_hot by 0.5 dB; it gates nothing. The
+first drawing gave -10.30 dB of S11 and -0.19 dB of splitter gain at ss_hot in the same run of commit 9e322f2
 (Design failures, sections Preamplifier layout and Splitter layout, second drawing).
 
 Drawn blocks with diffusion stress
@@ -286,19 +286,19 @@ c0ba9eb on 2026-12-20, extracted layout with the drawn stress.
      - ff_cold
    * - worst \|S11\| to 1.5 GHz (dB)
      - at most -10
-     - -25.34
-     - -14.17
-     - -16.70
+     - -25.35
+     - -14.15
+     - -16.67
      - -16.06
    * - worst \|S11\| to 1 GHz (dB), stretch
      - at most -15
-     - -25.34
-     - -17.91
-     - -21.92
+     - -25.35
+     - -17.89
+     - -21.89
      - -16.06
    * - splitter gain at 1.5 GHz (dB)
      - 0.5 to 4.5
-     - 2.64
+     - 2.63
      - 1.74
      - 2.39
      - 3.94

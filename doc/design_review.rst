@@ -457,14 +457,14 @@ and Drawn blocks with diffusion stress).
      - high
      - Every strap and via array sized by hand, with its current and cut count in the script;
        vdd and vss on metal3 straps through the middle of the arrays.
-     - ``make layout-rc``: S11 -11.87 dB at ss_hot, M1 at 1.48 mA at tt.
+     - ``make layout-rc``: S11 -11.91 dB at ss_hot, M1 at 1.48 mA at tt.
    * - 46
      - The splitter missed its gain row with wire resistance (-0.19 dB at ss_hot against 0.5 dB):
        single via2 cuts on the tail tracks and vss resistance cut both tails.
      - high
      - Via arrays and wide tracks, the degeneration between the source columns, vdd and vss fed
        from the centre, the loads common-centroid.
-     - ``make layout-rc``: 1.16 dB at ss_hot.
+     - ``make layout-rc``: 1.15 dB at ss_hot.
    * - 47
      - Long and unequal 1.5 GHz wiring: out on 278 um of metal3, in on 202 um; the splitter's
        outputs coupled unequally (outp to tail 12.5 fF against outn to tailr 6.3 fF).
