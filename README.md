@@ -204,11 +204,19 @@ figures at tt on this revision); `make model-calibration` ran on this revision:
   holds one level for microseconds, such as the pathological patterns of serial digital video,
   would shift the output by most of its swing.
 - The VGA's codes are not equal steps: code 1 adds about 11 dB to code 0, and codes 1 to 7 span
-  about 3 dB (the gain bench in the run of e937122).
-- THD of a 100 mVpp, 100 MHz tone misses the specification's 2 % stretch figure at every corner
-  on the model (table above); the stages are sized for the 1-dB input, not for 2 % at 100 mVpp.
-- The model leaves the offset loop out, takes the pin as matched to the line, and compresses each
-  stage at the 1-dB input measured at the eye code, at every code.
+  about 3 dB (the gain bench in the run named under Results).
+- THD of a 100 mVpp, 100 MHz tone at gain 0, eq 0 misses the specification's 2 % stretch figure
+  at ss_cold on the model (table above); the stages are sized for the 1-dB input, not for 2 % at
+  100 mVpp.
+- The model leaves the offset loop out and takes the pin as matched to the line. It holds the
+  (eq, gain) pairs that its bench sweeps (every eq code at gain 4, every gain code at eq 6, and
+  eq 0 with gain 0) and stops at any other; each stage compresses as stepped at its pair, and at
+  the gain codes other than 4 at eq 6, whose compression is not stepped, the model is linear.
+- Sign-off extracts the drawn blocks with capacitance only. With wire resistance the worst
+  \|S11\| to 1 GHz at ss_hot is -14.46 dB, over the -15 dB stretch figure (Corners beside CI,
+  section Drawn blocks with wire resistance).
+- The noise figure is an estimate from `.noise`: ngspice's devices are silent in the transient
+  eye.
 - Only the preamplifier and the splitter are drawn; the other analog blocks are schematics with
   estimated wire loads, and the calibration logic is routed alone by the stock flow.
 
