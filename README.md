@@ -213,7 +213,7 @@ figures at tt on this revision); `make model-calibration` ran on this revision:
   eq 0 with gain 0) and stops at any other; each stage compresses as stepped at its pair, and at
   the gain codes other than 4 at eq 6, whose compression is not stepped, the model is linear.
 - Sign-off extracts the drawn blocks with capacitance only. With wire resistance the worst
-  \|S11\| to 1 GHz at ss_hot is -14.46 dB, over the -15 dB stretch figure (Corners beside CI,
+  |S11| to 1 GHz at ss_hot is -14.46 dB, over the -15 dB stretch figure (Corners beside CI,
   section Drawn blocks with wire resistance).
 - The noise figure is an estimate from `.noise`: ngspice's devices are silent in the transient
   eye.
