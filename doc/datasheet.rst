@@ -152,7 +152,7 @@ You bring the IP up in this order:
      - offset loop bench, extracted preamplifier and splitter
 
 The trim is not repeated as the temperature changes. With the code held from one end of 0 to
-85 C, the 1-dB input at the other end is 138.8 mVpp or more at the slow corners (the drift row
+85 C, the 1-dB input at the other end is 137.8 mVpp or more at the slow corners (the drift row
 below). To calibrate again, pull ``rst_n`` low and release it. The code returns to 16 while
 ``rst_n`` is low, so the output level and gain move until ``cal_done`` rises again.
 
@@ -280,7 +280,7 @@ and at the eye code the chain reaches its 1-dB point at 72.5 mVpp at the pin on 
 Results
 -------
 
-Every figure in the table comes from the clean-clone sign-off run of commit e937122 on
+Every figure in the table comes from the clean-clone sign-off run of commit 6aefa6f on
 2026-12-20 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
 PASS, every planted fault caught). ``make results`` writes it from that run's values, and the
 project overview (*agrim-frontend*, section *Results*) holds the same table. Each cell is the worst
@@ -293,7 +293,10 @@ the routed netlist of the stock OpenROAD flow, timed at the slow and fast Libert
 derate. Mismatch rows give the worst of 30 fixed-seed samples and run at the corners that the
 sign-off configuration names for them (compression over mismatch at ss_cold alone, the corner of
 least 1-dB input); the drift row calibrates at one end of 0 to 85 C and runs at the other, at the
-slow corners. An empty cell is a corner that the row is not run at. Stretch rows gate nothing.
+slow corners. The noise row is an estimate from ``.noise``: ngspice's devices are silent in the
+transient eye, so the bench sets half the eye height of its own short PRBS7 run at the eye code
+against the output's rms noise integrated from 1 MHz to 3 GHz (1.45 to 2.09 mV). An empty cell is
+a corner that the row is not run at. Stretch rows gate nothing.
 
 .. include:: results.rst
 
@@ -309,7 +312,7 @@ Curves
 
 ``make plots`` (``scripts/plots.tcl`` through gnuplot) draws these curves from the runs of a whole
 sign-off. The ones shown come from the same clean-clone run as the results table (commit
-e937122), with the preamplifier and the splitter extracted and every other block as its
+6aefa6f), with the preamplifier and the splitter extracted and every other block as its
 schematic, at every corner unless the caption says otherwise.
 
 .. figure:: eye.png
@@ -317,12 +320,12 @@ schematic, at every corner unless the caption says otherwise.
    Eye at tt, eq 6, gain 4: 3 Gb/s PRBS7 launched at 100 mVpp through the bench cable, after
    calibration. The bits of the measured window (two PRBS7 periods from 200 ns) are folded over
    two UI around the best sampling phase that the eye measurement found, and the bar marks the
-   eye height that it measured (155.2 mV, 0.726 UI).
+   eye height that it measured (151.7 mV, 0.724 UI).
 
 .. figure:: s11.png
 
    \|S11\| at the input pin, gain 0, eq 0, calibrated, with the specification's limit and its
-   stretch limit. The worst point is at 1.5 GHz at tt, ss_hot and ss_cold (-13.47 dB at
+   stretch limit. The worst point is at 1.5 GHz at tt, ss_hot and ss_cold (-13.37 dB at
    ss_hot), and at 10 MHz at ff_cold.
 
 .. figure:: gain.png
@@ -347,7 +350,14 @@ Layout
 ------
 
 The preamplifier and the splitter are drawn in Magic Tcl from the kit's device generators and
-pass DRC (the kit's KLayout deck and Magic) and LVS in the same run. The calibration logic is
+pass DRC (the kit's KLayout deck and Magic) and LVS in the same run. Every matched group (M1 and
+its copy, the pFET loads, the I3 sinks, the splitter's pair and tails) sits in continuous strips
+with an end dummy at each end, placed so that each group sees the same mean diffusion stress, and
+every strap and via array is sized to the kit's current limits. The sign-off extracts
+capacitance only; beside it, the blocks are run with wire resistance and with each finger's drawn
+SA and SB (*Corners beside CI*, sections *Drawn blocks with wire resistance* and *Drawn blocks
+with diffusion stress*), where every limit holds, out - ref stays within 0.4 mV and only the
+stretch \|S11\| to 1 GHz misses at ss_hot with wire resistance (-14.46 dB). The calibration logic is
 placed and routed alone by the stock OpenROAD flow on sky130_fd_sc_hd: 49 cells (584 µm²) after
 synthesis, 86 instances placed with taps and buffers in a 60 µm by 60 µm die, with no
 detailed-route or antenna violation. The other blocks (equalizer, VGA, offset loop,
@@ -361,11 +371,11 @@ schematics carry junction areas on every device and estimated wire loads.
      - area (µm²)
      - wiring (fF)
    * - preamp
-     - 12,534
-     - 983
+     - 9,557
+     - 855
    * - splitter
-     - 3,159
-     - 465
+     - 2,774
+     - 482
 
 .. list-table::
 
@@ -396,10 +406,16 @@ Limits
 - The trim is made once, at reset release, and does not follow the temperature. The 1-dB input
   with the code held from the other end of 0 to 85 C is run at the slow corners alone (the drift
   row).
-- No noise figure is given. ngspice's devices are silent in transient, and no noise analysis
-  was run for this datasheet.
-- THD of a 100 mVpp, 100 MHz tone misses the specification's 2 % stretch figure at every corner
-  on the model: the stages are sized for the 1-dB input, not for 2 % at 100 mVpp.
-- The model leaves the offset loop out, takes the pin as matched to the line, and compresses each
-  stage at the 1-dB input measured at the eye code, at every code.
+- The noise figure is an estimate from ``.noise`` at the eye code; ngspice's devices are silent
+  in transient, so the eye itself is noiseless.
+- THD of a 100 mVpp, 100 MHz tone at gain 0, eq 0 misses the specification's 2 % stretch figure
+  at ss_cold on the model (2.14 %): the stages are sized for the 1-dB input, not for 2 % at
+  100 mVpp.
+- The model leaves the offset loop out and takes the pin as matched to the line. It holds the
+  (eq, gain) pairs that its bench sweeps (every eq code at gain 4, every gain code at eq 6, and
+  eq 0 with gain 0), compresses each stage as stepped at its pair, and is linear at the gain
+  codes other than 4 at eq 6. Its eye at the eye code reads 0.5 to 1.0 dB above the transistor
+  eye bench's.
+- With wire resistance the worst \|S11\| to 1 GHz at ss_hot is -14.46 dB, over the -15 dB
+  stretch figure; sign-off extracts capacitance only.
 - Only the preamplifier and the splitter are drawn.
