@@ -400,7 +400,7 @@ Limits
   (*Corners beside CI*, section *Crossed corners*).
 - At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input is 122.0 mVpp, the least of the
   ten crossings run beside the sign-off (*Corners beside CI*, section *Crossed corners*).
-- There is no input attenuator. The 1-dB input is 139.1 mVpp at ss_cold, so a full 800 mVpp
+- There is no input attenuator. The 1-dB input is 138.2 mVpp at ss_cold, so a full 800 mVpp
   launch over a short cable compresses the chain. There is no adaptive equalizer control; you set
   the eq code.
 - The trim is made once, at reset release, and does not follow the temperature. The 1-dB input

@@ -25,7 +25,7 @@ The chain is DC-coupled from the preamplifier to the slicer, so a continuous off
 output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
 outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
 of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
-0.13 to 2.1 MHz on the data path (the offset_loop bench in the run of e937122 under Results; the
+0.13 to 2.1 MHz on the data path (the offset_loop bench in the run named under Results; the
 design is in Output offset correction: plan).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
@@ -53,8 +53,8 @@ The datasheet is `doc/datasheet.rst`.
 
 Every figure below comes from `.ci/run` on a clean clone of commit 6aefa6f on 2026-12-20 (the
 whole `signoff run` of `signoff/agrim.toml` and `signoff/agrim_layout.toml` on this machine; both
-SIGNOFF PASS, every planted fault caught); the commits after it change documents, plots and the
-wording of `signoff/pending` only. `make results` writes the table from that run's values: the
+SIGNOFF PASS, every planted fault caught); the commits after it change documents, plots, the
+wording of `signoff/pending` and of one row's reason only. `make results` writes the table from that run's values: the
 worst of each row at each corner (the least for a lower limit, the greatest for an upper one, the
 range for a two-sided row or one with no limit). The datasheet holds the same table. In the
 chain's benches the preamplifier and splitter are their extracted layouts (capacitance only) and
