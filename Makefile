@@ -118,6 +118,11 @@ layout-stress: $(BUILD)/stress/preamp.spice $(BUILD)/stress/splitter.spice
 	signoff sim sweeps/layout_stress.toml s11 splitter --corner $(LAYOUT_CORNERS) --out $(BUILD)/sweeps/layout_stress
 	cat $(BUILD)/sweeps/layout_stress/spec/table.md
 
+# distortion of the THD row's tone on transistors at typical, beside CI
+.PHONY: thd
+thd: build
+	signoff sim sweeps/distortion.toml thd --corner tt --out $(BUILD)/sweeps/distortion
+
 # calibration on the trim model over the untrimmed I*R spread, beside CI
 .PHONY: model-calibration
 model-calibration:

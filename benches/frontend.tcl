@@ -6,13 +6,14 @@
 # "name = number". The mismatch bench runs one calibration and then the match and gain deck of
 # one sample; mismatch_p1db its compression. The drift bench calibrates at the corner's
 # temperature and compresses at the other end of 0 to 85 C. The noise bench runs .noise at the eye
-# code and a short PRBS7 eye through the cable at the same code.
+# code and a short PRBS7 eye through the cable at the same code. The thd bench, run beside CI,
+# reads the distortion of a 100 mVpp, 100 MHz tone at the pin at gain 0, eq 0.
 #
 # The calibration and core decks are in benches/core_decks.tcl.
 
 set bench [lindex $argv 0]
-if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift noise}} {
-    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db, drift or noise)"
+if {$bench ni {s11 gain boost p1db mismatch mismatch_p1db drift noise thd}} {
+    puts stderr "frontend: unknown bench '$bench' (s11, gain, boost, p1db, mismatch, mismatch_p1db, drift, noise or thd)"
     exit 2
 }
 set tag frontend
@@ -191,6 +192,34 @@ proc noise_and_eye {code eq gain} {
     puts [format "noise_margin = %.2f" [expr {$height / 2.0 / $noise_mv}]]
 }
 
+# Distortion of a 100 mVpp, 100 MHz tone at the pin, gain 0, eq 0, harmonics 2 to 9
+# A first run at 100 mV of EMF reads the pin's amplitude, and the second scales the EMF so that the
+# pin carries 50 mV, the amplitude of the model's THD row. Each run settles for 20 ns and reads
+# ten cycles through a Hann window.
+proc distortion {code} {
+    set measure [measure::distortion 100e6 20e-9 9 in outp outn]
+    set analysis [join [list \
+        "tran 20p 120n 0 20p" \
+        "linearize v(in) v(outp) v(outn)" \
+        $measure \
+        "let emf = 0.1*0.05/pin_amplitude" \
+        "set emf_value = \"\$&emf\"" \
+        "destroy all" \
+        "alter @vport\[sin\] = \[ 0 \$emf_value 100meg \]" \
+        "tran 20p 120n 0 20p" \
+        "linearize v(in) v(outp) v(outn)" \
+        $measure] \n]
+    set output [simulate thd [core_deck "distortion at 100 MHz" $code 0 0 "vport port 0 sin(0 0.1 100meg)" $analysis]]
+    set pins [figures $output pin_amplitude]
+    set values [figures $output thd_pct]
+    if {[llength $pins] != 2 || [llength $values] != 2} {
+        puts stderr "frontend: the distortion deck gave [llength $values] of 2 runs"
+        exit 1
+    }
+    puts [format "pin_mvpp = %.2f" [expr {2000.0 * [lindex $pins end]}]]
+    puts [format "transistor_thd_pct = %.3f" [lindex $values end]]
+}
+
 source [file join $root scripts measure.tcl]
 source [file join $root scripts compression.tcl]
 source [file join $root scripts eye.tcl]
@@ -246,6 +275,9 @@ switch $bench {
     noise {
         # the eye bench's recorded code
         noise_and_eye $code 6 4
+    }
+    thd {
+        distortion $code
     }
     drift {
         # code held from this temperature, compression at the other end of the range

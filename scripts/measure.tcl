@@ -73,3 +73,33 @@ proc measure::fundamental {frequency start pin positive negative} {
         "let amplitude_in = 2*sqrt(mean(ci)^2 + mean(si)^2)/mean(window)" \
         "let amplitude_out = 2*sqrt(mean(co)^2 + mean(so)^2)/mean(window)"] \n]
 }
+
+# Harmonic amplitudes of the differential output after a linearize, through a Hann window from
+# start to the end of the run, which must hold a whole number of cycles of the fundamental. Prints
+# the pin's fundamental as "pin_amplitude" and each harmonic k of the output as "harmonic_k", and
+# the total distortion of harmonics 2 to count as "thd_pct".
+proc measure::distortion {frequency start count pin positive negative} {
+    set lines [list \
+        "let span = vecmax(time) - $start" \
+        "let window = (time ge $start)*(1 - cos(2*pi*(time - $start)/span))/2" \
+        "let differential = v($positive) - v($negative)" \
+        "let ci = v($pin)*cos(2*pi*$frequency*time)*window" \
+        "let si = v($pin)*sin(2*pi*$frequency*time)*window" \
+        "let pin_amplitude = 2*sqrt(mean(ci)^2 + mean(si)^2)/mean(window)" \
+        "echo \"pin_amplitude = \$&pin_amplitude\"" \
+        "let harmonic_power = 0"]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines \
+            "let co = differential*cos(2*pi*[expr {$k * $frequency}]*time)*window" \
+            "let so = differential*sin(2*pi*[expr {$k * $frequency}]*time)*window" \
+            "let harmonic_$k = 2*sqrt(mean(co)^2 + mean(so)^2)/mean(window)" \
+            "echo \"harmonic_$k = \$&harmonic_$k\""
+        if {$k > 1} {
+            lappend lines "let harmonic_power = harmonic_power + harmonic_${k}^2"
+        }
+    }
+    lappend lines \
+        "let thd_pct = 100*sqrt(harmonic_power)/harmonic_1" \
+        "echo \"thd_pct = \$&thd_pct\""
+    return [join $lines \n]
+}

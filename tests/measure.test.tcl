@@ -151,6 +151,26 @@ set analysis [join [list "tran 5p 12n 0 5p" "linearize v(in) v(outp) v(outn)" \
 lassign [run drift $network $analysis {amplitude_in}] tone
 check "fundamental on a settling bias" {abs($tone - 0.02) < 0.0001} "$tone V"
 
+# distortion: output 3 times a 50 mV tone with 0.06 V of second and 0.08 V of third harmonic,
+# so THD is 100 V/150 mV, 66.7 %; the harmonics are put on unequal sides of the pair
+set network [join {
+    "rload line 0 75"
+    "vtone in 0 sin(0 0.05 100meg)"
+    "eplus outp 0 in 0 1.5"
+    "vsecond outn second sin(0 0.06 200meg)"
+    "ethird second third in 0 -1.5"
+    "vthird third 0 sin(0 -0.08 300meg)"
+} \n]
+set analysis [join [list "tran 20p 50n 0 20p" "linearize v(in) v(outp) v(outn)" \
+    [measure::distortion 100e6 20e-9 5 in outp outn]] \n]
+lassign [run distortion $network $analysis {pin_amplitude harmonic_1 harmonic_2 harmonic_3 harmonic_4 thd_pct}] \
+    pin first second third fourth thd
+check "distortion reads the pin's tone" {abs($pin - 0.05) < 0.0005} "$pin V"
+check "distortion reads the output's fundamental" {abs($first - 0.15) < 0.0015} "$first V"
+check "second and third harmonic in their own bins" {abs($second - 0.06) < 0.001 && abs($third - 0.08) < 0.001} "$second V, $third V"
+check "no fourth harmonic" {$fourth < 0.001} "$fourth V"
+check "THD of 0.1 V over 0.15 V" {abs($thd - 66.667) < 1.0} "$thd %"
+
 # a deck whose output node is missing must fail
 check "missing node fails" {[catch {run missing "rload line 0 75" [measure::gain line nowhere outn] {gain_db}}]} "error raised"
 
