@@ -161,7 +161,7 @@ Choosing the eq and gain codes
 
 Set the eq code for the cable's loss at 1.5 GHz and the gain code for the slicer's input range.
 The table gives the eye on the model of the chain (fitted by the model bench at tt to the
-transistor runs of this revision, extracted preamplifier and splitter) through the bench cable
+transistor runs of commit a1ce342, extracted preamplifier and splitter) through the bench cable
 type at each length, PRBS7 launched at 100 mVpp, gain 4, from ``make model-eye``. Each cell is
 eye height (mV, differential) / eye width (UI); 0 means closed.
 
@@ -177,69 +177,69 @@ eye height (mV, differential) / eye width (UI); 0 means closed.
      - 15 dB (56.9 m)
      - 18 dB (68.2 m)
    * - 0
-     - 393 / 0.89
-     - 254 / 0.76
-     - 118 / 0.55
-     - 11 / 0.11
+     - 439 / 0.89
+     - 272 / 0.76
+     - 125 / 0.55
+     - 16 / 0.17
      - 0
      - 0
      - 0
    * - 1
-     - 437 / 0.91
-     - 334 / 0.83
-     - 190 / 0.67
-     - 71 / 0.43
-     - 0
+     - 484 / 0.91
+     - 361 / 0.83
+     - 202 / 0.68
+     - 79 / 0.45
+     - 13 / 0.13
      - 0
      - 0
    * - 2
-     - 398 / 0.91
-     - 347 / 0.85
-     - 240 / 0.74
-     - 116 / 0.55
-     - 45 / 0.36
+     - 438 / 0.91
+     - 371 / 0.86
+     - 257 / 0.75
+     - 126 / 0.57
+     - 52 / 0.39
      - 0
      - 0
    * - 3
-     - 365 / 0.91
-     - 321 / 0.86
-     - 263 / 0.78
-     - 154 / 0.64
-     - 77 / 0.48
-     - 0
+     - 398 / 0.91
+     - 340 / 0.87
+     - 274 / 0.79
+     - 166 / 0.65
+     - 86 / 0.51
+     - 10 / 0.07
      - 0
    * - 4
-     - 331 / 0.90
-     - 293 / 0.87
-     - 244 / 0.80
-     - 184 / 0.70
-     - 107 / 0.55
-     - 32 / 0.31
+     - 364 / 0.90
+     - 311 / 0.87
+     - 253 / 0.81
+     - 193 / 0.71
+     - 117 / 0.58
+     - 39 / 0.35
      - 0
    * - 5
-     - 294 / 0.89
-     - 264 / 0.86
-     - 223 / 0.81
-     - 177 / 0.72
-     - 133 / 0.61
-     - 59 / 0.40
+     - 317 / 0.89
+     - 281 / 0.86
+     - 229 / 0.81
+     - 180 / 0.73
+     - 138 / 0.64
+     - 66 / 0.44
      - 0
    * - 6
-     - 262 / 0.87
-     - 236 / 0.84
-     - 198 / 0.81
-     - 162 / 0.75
-     - 131 / 0.68
-     - 83 / 0.50
-     - 29 / 0.24
+     - 277 / 0.87
+     - 250 / 0.84
+     - 207 / 0.81
+     - 163 / 0.75
+     - 133 / 0.69
+     - 85 / 0.53
+     - 35 / 0.27
    * - 7
-     - 213 / 0.33
-     - 197 / 0.79
-     - 172 / 0.78
-     - 146 / 0.76
-     - 123 / 0.72
-     - 88 / 0.63
-     - 65 / 0.41
+     - 223 / 0.32
+     - 209 / 0.79
+     - 179 / 0.78
+     - 150 / 0.76
+     - 124 / 0.72
+     - 88 / 0.65
+     - 69 / 0.44
 
 .. list-table:: Eq code with the highest eye on the model
    :header-rows: 1
@@ -264,18 +264,19 @@ eye height (mV, differential) / eye width (UI); 0 means closed.
 Between the lengths run, take the code of the nearer one.
 
 The eye height that the specification asks (60 mV, 0.5 UI) is met on the model up to 12 dB at
-eq 4 to 7 and up to 15 dB at eq 6 and 7 only; no code opens 18 dB to 0.5 UI. Eq 7 over a short
-cable over-peaks (0.33 UI at 0 m). These are model figures: the model leaves the offset loop out,
-takes the pin as matched to the line, and compresses each stage at the 1-dB input measured at the
-eye code. At 9 dB and eq 6 it gives 162 mV and 0.75 UI where the transistor eye bench gives the
-figure in the results below.
+eq 3 to 7 and up to 15 dB at eq 6 and 7 only; no code opens 18 dB to 0.5 UI. Eq 7 over a short
+cable over-peaks (0.32 UI at 0 m). These are model figures: the model leaves the offset loop out,
+takes the pin as matched to the line, and compresses each stage as stepped at its (eq, gain) pair;
+at the eye code it reads 0.5 to 1.0 dB above the transistor eye bench. At 9 dB and eq 6 it gives
+163 mV and 0.75 UI where the transistor eye bench gives the figure in the results below.
 
 The sign-off's eye bench runs eq 6, gain 4 at every corner on the 9 dB cable. The model puts eq 4
-ahead there (184 against 162 mV); the transistor eye at eq 4 was not run. Keep the gain code so
+ahead there (193 against 163 mV); the transistor eye at eq 4 was not run. Keep the gain code so
 that the swing at ``outp - outn`` stays inside the slicer's range: the VGA's codes are not equal
 steps (code 1 adds about 11 dB to code 0, and codes 1 to 7 span about 3 dB; see the gain curve),
-and at the eye code the chain reaches its 1-dB point at 72.5 mVpp at the pin on the model
-(``make model-compression``), so over a short cable you lower the gain code or the launch.
+and at the eye code the chain reaches its 1-dB point at 90.9 mVpp at the pin on the model, where
+at gain 0, eq 0 it reaches it at 158.0 mVpp (``make model-compression``), so over a short cable
+you lower the gain code or the launch.
 
 Results
 -------

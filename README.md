@@ -195,14 +195,14 @@ packages) and calls `make test` on a clean clone; it took 26.2 minutes on 8 core
 named under Results (175 CPU-minutes). The make targets beside CI take 3 to 60 minutes on 8
 cores; their results are in Corners beside CI, the datasheet and above.
 
-Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression` and
-`make model-eye` ran on the parameters of a model bench run at tt on the tree of commit 455c435
-(the model, its bench and its fit have not changed since, and the model bench gives the same
-figures at tt on this revision); `make model-calibration` ran on this revision:
+Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression`
+and `make model-eye` ran on the parameters of a model bench run at tt on commit a1ce342 (whose
+circuits and model are those of the run named under Results); `make model-calibration` ran on the
+revision of the previous results, and the DAC, search and trim model have not changed since:
 
 | target | result |
 |---|---|
-| `make model-compression` | at the eye code the model's chain is 1 dB compressed at 72.5 mVpp at the pin, and gives 1.9 % THD at 50 mVpp and 6.4 % at 100 mVpp |
+| `make model-compression` | the model's chain is 1 dB compressed at 90.9 mVpp at the pin at the eye code and at 158.0 mVpp at gain 0, eq 0; THD at 100 mVpp is 5.0 % at the eye code and 1.7 % at gain 0, eq 0, where the transistors give 6.2 % (`make thd`, commit 3a2e527, almost all of it second harmonic, which the model does not carry) |
 | `make model-eye` | the eye over eq codes and cable loss, and the code to set for each length: the datasheet, section Choosing the eq and gain codes |
 | `make model-calibration` | 204 points from 0.78 to 1.45 of the nominal untrimmed I·R, at 0 and ±12 mV of comparator offset: none failed, worst held error 1.30 % with no offset and 2.66 % with offset, cal_done 151 ns after release at every point |
 
