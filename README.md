@@ -197,8 +197,8 @@ cores; their results are in Corners beside CI, the datasheet and above.
 
 Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression`
 and `make model-eye` ran on the parameters of a model bench run at tt on commit a1ce342 (whose
-circuits and model are those of the run named under Results); `make model-calibration` ran on the
-revision of the previous results, and the DAC, search and trim model have not changed since:
+circuits and model are those of the run named under Results); `make model-calibration` ran on
+commit 3a2e527:
 
 | target | result |
 |---|---|
