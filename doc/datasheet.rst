@@ -303,10 +303,9 @@ a corner that the row is not run at. Stretch rows gate nothing.
 
 The eye was also run, beside the sign-off, with the mismatch of the three samples of largest
 output offset at tt and ff_cold (``make eye-samples``, extracted preamplifier and splitter, eq 6,
-gain 4, on commit f127d83, whose circuits are this revision's and whose eye bench took time points
-up to 10 ps apart). Their eyes are 149.0 to 154.9 mV and 0.723 to 0.749 UI at tt, and 209.6 to
-226.4 mV and 0.779 to 0.785 UI at ff_cold (*agrim-frontend*, section *Eye at the worst output
-offsets*).
+gain 4, on commit a1ce342, whose circuits are this revision's). Their eyes are 142.0 to 166.0 mV
+and 0.741 to 0.748 UI at tt, and 208.8 to 235.6 mV and 0.777 to 0.788 UI at ff_cold
+(*agrim-frontend*, section *Eye at the worst output offsets*).
 
 Curves
 ------

@@ -134,20 +134,18 @@ Corners beside CI, section Crossed corners.
 corner with the mismatch of its three samples of largest output offset (the same draws: the
 preamplifier's offset at the deck's operating point equals the offset bench's to the printed
 digit). Extracted preamplifier and splitter, eye code eq 6, gain 4; run on 2026-12-20 on commit
-f127d83, with its summary step rerun after a fix to where it read the nominal eye. The circuits
-have not changed since; the eye bench then took time points up to 10 ps apart, where it now takes
-20 ps (which read the tt eye 0.2 mV higher).
+a1ce342, whose circuits are those of the run named under Results.
 
 | corner | sample | output offset (mV) | eye height (mV) | eye width (UI) |
 |---|---|---|---|---|
-| tt | nominal | | 155.0 | 0.728 |
-| tt | 23 | 5.75 | 154.9 | 0.749 |
-| tt | 12 | 3.47 | 151.6 | 0.748 |
-| tt | 26 | 3.45 | 149.0 | 0.723 |
-| ff_cold | nominal | | 220.6 | 0.772 |
-| ff_cold | 23 | 5.17 | 221.1 | 0.779 |
-| ff_cold | 12 | 3.51 | 226.4 | 0.785 |
-| ff_cold | 3 | 3.16 | 209.6 | 0.782 |
+| tt | nominal | | 151.7 | 0.724 |
+| tt | 16 | 4.20 | 142.0 | 0.741 |
+| tt | 14 | 3.88 | 166.0 | 0.748 |
+| tt | 30 | 3.39 | 143.1 | 0.747 |
+| ff_cold | nominal | | 217.8 | 0.770 |
+| ff_cold | 14 | 3.79 | 235.6 | 0.788 |
+| ff_cold | 16 | 3.69 | 208.8 | 0.777 |
+| ff_cold | 30 | 3.23 | 212.9 | 0.783 |
 
 ## Ports
 
