@@ -5,8 +5,10 @@
 # AC sweep at every (eq, gain) pair that the model is used at, and a 752 MHz tone stepped in
 # amplitude at gain 0, eq 0. A deck of the equalizer loaded by the VGA steps the same tone at
 # each pair whose compression the model needs, and a deck of the VGA alone at their gain codes.
-# Each stage's response is fitted at each pair, each stage's limiter is fitted to its steps, the
-# parameters are written to
+# The block deck then runs the THD row's tone, 100 mVpp at 100 MHz on the pin at gain 0, eq 0,
+# whose harmonics give the preamplifier's and splitter's second-order terms and the transistors'
+# THD. Each stage's response is fitted at each pair, each stage's limiter is fitted to its steps,
+# the parameters are written to
 # $SIGNOFF_DIR/model.par, and the real-number model runs in Icarus: agreement with the transistors
 # at every swept pair, 1-dB input and THD at gain 0, eq 0, and the eye at the eye code through the
 # bench cable. Figures are printed as "name = number".
@@ -67,6 +69,15 @@ set fit_high 6e9
 set agreement_frequency 1.5e9
 # 4 ps steps read 1.5 GHz and the 100 MHz harmonics as 2 ps do within 1e-4 of the fundamental
 set time_step 4e-12
+# THD row's tone on the transistors: 50 mV peak on the pin at 100 MHz, settled for 20 ns (as the
+# distortion bench of the whole front end) and read through a Hann window over four cycles
+set low_frequency 100e6
+set low_amplitude 0.05
+set low_settle 20e-9
+set low_cycles 4
+# harmonics read at each stage node, and at the output for the THD
+set low_harmonics 3
+set thd_harmonics 9
 # fits worse than these anywhere in the fit band fail the bench
 set fit_limit_db 1.0
 set fit_limit_degrees 10.0
@@ -152,6 +163,75 @@ proc stepped_tone_lines {prefix label levels nodes saved} {
         lappend lines "echo \"$prefix = $label $level [join $amplitudes]\""
     }
     return $lines
+}
+
+# The THD row's tone at gain 0, eq 0 after the stepped tone
+# A one-point AC run sets the EMF that puts the row's amplitude on the pin at small signal (the pin
+# then reads 100.8 to 101.0 mVpp at tt and ss_hot). Prints
+# "low = NODE HARMONIC RE IM" for the phasor of each harmonic at each stage node, and the pin's
+# fundamental as the node in.
+proc low_tone_lines {nodes saved} {
+    global low_frequency low_amplitude low_settle low_cycles low_harmonics thd_harmonics tone_step
+    set stop [expr {$low_settle + $low_cycles / $low_frequency}]
+    set lines [list "ac lin 1 $low_frequency $low_frequency" \
+                   "let emf = $low_amplitude/mag(v(in))" \
+                   "set emf_value = \"\$&emf\"" \
+                   "destroy all" \
+                   "alter @venvelope\[pwl\] = \[ 0 0 1e-6 0 \]" \
+                   "alter @vlow\[sin\] = \[ 0 \$emf_value $low_frequency \]" \
+                   "tran $tone_step [format %.9e $stop] 0 $tone_step" "linearize $saved" \
+                   [format "let window = (time ge %.9e)*0.5*(1 - cos(2*pi*(time - %.9e)/%.9e))" \
+                        $low_settle $low_settle [expr {$stop - $low_settle}]]]
+    foreach {name expression} $nodes {
+        if {$name eq "port"} continue
+        set count [expr {$name eq "out" ? $thd_harmonics : $low_harmonics}]
+        for {set k 1} {$k <= $count} {incr k} {
+            set hertz [expr {$k * $low_frequency}]
+            lappend lines \
+                "let c_$name = ($expression)*cos(2*pi*$hertz*time)*window" \
+                "let s_$name = ($expression)*sin(2*pi*$hertz*time)*window" \
+                "let re_$name = 2*mean(c_$name)/mean(window)" \
+                "let im_$name = -2*mean(s_$name)/mean(window)" \
+                "echo \"low = $name $k \$&re_$name \$&im_$name\""
+        }
+    }
+    return $lines
+}
+
+# Phasors of the THD row's tone, a dict of node to the list of its harmonics' {re im}
+proc read_low_tone {output nodes} {
+    global low_harmonics thd_harmonics
+    set phasors [dict create]
+    foreach {- name k re im} [regexp -all -inline -line {^low = (\w+) (\d+) (\S+) (\S+)\s*$} $output] {
+        foreach value [list $re $im] {
+            if {![string is double -strict $value]} {
+                puts stderr "model: THD tone value '$value' of $name is not a number"
+                exit 1
+            }
+        }
+        dict lappend phasors $name [list $k [list $re $im]]
+    }
+    set result [dict create]
+    foreach {name -} $nodes {
+        if {$name eq "port"} continue
+        set count [expr {$name eq "out" ? $thd_harmonics : $low_harmonics}]
+        set found [expr {[dict exists $phasors $name] ? [dict get $phasors $name] : {}}]
+        if {[llength $found] != $count} {
+            puts stderr "model: the THD tone gave [llength $found] of $count harmonics at $name"
+            exit 1
+        }
+        set list {}
+        for {set k 1} {$k <= $count} {incr k} {
+            set index [lsearch -index 0 -integer $found $k]
+            if {$index < 0} {
+                puts stderr "model: the THD tone gave no harmonic $k at $name"
+                exit 1
+            }
+            lappend list [lindex $found $index 1]
+        }
+        dict set result $name $list
+    }
+    return $result
 }
 
 # Steps printed under PREFIX with LABEL, as a list of {level amplitude...}
@@ -309,7 +389,8 @@ puts "model: trim done at [elapsed]"
 # The port source is an AC source in series with a sine whose amplitude follows the envelope.
 set source [join [list \
     "vport port port_tone dc 0 ac 1" \
-    "btone port_tone 0 v = v(envelope)*sin(2*pi*$tone_frequency*time)" \
+    "btone port_tone port_low v = v(envelope)*sin(2*pi*$tone_frequency*time)" \
+    "vlow port_low 0 dc 0 sin(0 0 $low_frequency)" \
     "venvelope envelope 0 dc 0"] \n]
 set lines [list "set wr_singlescale" "set wr_vecnames" "save $saved v(xcore.vbn)"]
 foreach pair $pairs {
@@ -319,7 +400,8 @@ lappend lines [pair_alters {0 0}] {*}[stepped_tone_lines tone eq0_gain0 $core_le
     "let bias_vbn = v(xcore.vbn)\[0\]" \
     "let bias_split = (v(xcore.split_p)\[0\] + v(xcore.split_n)\[0\])/2" \
     "let bias_ctle = (v(xcore.ctle_p)\[0\] + v(xcore.ctle_n)\[0\])/2" \
-    "echo \"bias = \$&bias_vbn \$&bias_split \$&bias_ctle\"" "destroy all"
+    "echo \"bias = \$&bias_vbn \$&bias_split \$&bias_ctle\"" "destroy all" \
+    {*}[low_tone_lines $stage_nodes $saved] "destroy all"
 set output [simulate model_blocks [core_deck "model block runs" $code $eye_eq $eye_gain $source [join $lines \n]]]
 puts "model: block deck done at [elapsed]"
 
@@ -448,6 +530,7 @@ proc stage_changes {label steps small} {
 }
 
 # preamplifier and splitter in the core at gain 0, eq 0, against the AC gain at the tone
+set limiters [dict create]
 set node_names [dict keys $stage_nodes]
 set steps [read_steps $output tone eq0_gain0 [llength $core_levels] [llength $node_names]]
 set sweep [dict get $sweeps {0 0}]
@@ -459,6 +542,53 @@ foreach {stage from to} {preamp in preamp splitter preamp split} {
     set fit [limiter $stage {*}[stage_changes $stage $stage_steps $small]]
     puts [format "%s_one_db_mv = %.1f" $stage [expr {1e3 * [dict get $fit one_db]}]]
     lappend parameters [format "%s all limit %.6g %.4f" $stage [dict get $fit scale] [dict get $fit order]]
+    dict set limiters $stage $fit
+}
+
+# Second-order terms from the THD row's tone on the transistors
+# The preamplifier is a single-ended common-source stage: its square law gives a second harmonic
+# that the splitter passes on as a differential signal. Each stage's own second harmonic is its
+# output's, referred back through its fitted response, less the one its input already carries; the
+# preamplifier and splitter get A2 from it through their limiters, at every pair, as their
+# limiters. The equalizer's and VGA's own are printed, not modelled.
+# The pin's own second harmonic (about 3 % at tt) is the preamplifier's, fed back through its
+# feedback resistor into the 75-ohm source, and the model's input stage is linear: the
+# preamplifier's term is read against the pin's fundamental alone, so that it carries the pin's
+# share too.
+set low [read_low_tone $output $stage_nodes]
+set low_pin [model_fit::cabs [lindex [dict get $low in] 0]]
+puts [format "model: THD tone on the transistors, %.2f mVpp on the pin" [expr {2000.0 * $low_pin}]]
+foreach {stage from to} {preamp in preamp splitter preamp split ctle split ctle vga ctle out} {
+    set fit [dict get $fits $stage [expr {$stage eq "preamp" ? $eye_pair : {0 0}}]]
+    set responses [list [model_fit::response $fit $low_frequency] [model_fit::response $fit [expr {2.0 * $low_frequency}]]]
+    set phasors [concat [lrange [dict get $low $from] 0 1] [lrange [dict get $low $to] 0 1] $responses]
+    if {$stage eq "preamp"} {
+        lset phasors 1 {0.0 0.0}
+    }
+    if {$stage in {preamp splitter}} {
+        set limit [dict get $limiters $stage]
+        if {[catch {model_fit::second_fit {*}$phasors [dict get $limit scale] [dict get $limit order]} second]} {
+            puts stderr "model: second-order term of the $stage: $second"
+            exit 1
+        }
+        puts [format "model: %s takes %.1f mV peak, own second harmonic %+.3f %% on its axis, %+.1f degrees off it" $stage \
+                  [expr {1e3 * [model_fit::cabs [lindex [dict get $low $from] 0]]}] \
+                  [expr {100.0 * [dict get $second share]}] [dict get $second phase_degrees]]
+        puts [format "%s_second_per_v = %.4f" $stage [dict get $second second]]
+        puts [format "%s_second_phase_degrees = %.1f" $stage [dict get $second phase_degrees]]
+        lappend parameters [format "%s all second %.6g" $stage [dict get $second second]]
+    } else {
+        if {[catch {model_fit::second_share {*}$phasors} own]} {
+            puts stderr "model: second harmonic of the $stage: $own"
+            exit 1
+        }
+        puts [format "model: %s at eq0_gain0 takes %.1f mV peak, own second harmonic %.3f %%, not modelled" $stage \
+                  [expr {1e3 * [model_fit::cabs [lindex [dict get $low $from] 0]]}] [expr {100.0 * [model_fit::cabs $own]}]]
+    }
+}
+if {[catch {model_fit::distortion [lmap phasor [dict get $low out] {model_fit::cabs $phasor}]} transistor_thd]} {
+    puts stderr "model: transistor THD: $transistor_thd"
+    exit 1
 }
 
 # the chain on transistors at gain 0, eq 0
@@ -564,19 +694,33 @@ puts "model: compression done at [elapsed]"
 # The row is read at minimum gain and no equalization, the setting of the compression row and of
 # the plan's swing budget for a strong input; at the eye code the same tone drives the VGA past
 # its 1-dB point, and that figure is printed beside it.
+# The tone settles for 160 ns, ten time constants of the second-order terms' high-pass. Returns
+# {total second third} in %.
 proc total_distortion {name eq gain} {
-    global parameter_path
+    global parameter_path low_frequency low_amplitude thd_harmonics
     set result [run_model $name [list +parameters=$parameter_path +eq=$eq +gain=$gain +drive=pin \
-        +tone_hz=100e6 +tone_amplitude=0.05 +settle=20e-9 +cycles=3 +harmonics=9]]
-    set fundamental [read_figure $result harmonic1_amplitude model]
-    set power 0.0
-    for {set k 2} {$k <= 9} {incr k} {
-        set power [expr {$power + [read_figure $result harmonic${k}_amplitude model] ** 2}]
+        +tone_hz=$low_frequency +tone_amplitude=$low_amplitude +settle=160e-9 +cycles=3 +harmonics=$thd_harmonics]]
+    set amplitudes {}
+    for {set k 1} {$k <= $thd_harmonics} {incr k} {
+        lappend amplitudes [read_figure $result harmonic${k}_amplitude model]
     }
-    return [expr {100.0 * sqrt($power) / $fundamental}]
+    if {[catch {model_fit::distortion $amplitudes} figures]} {
+        puts stderr "model: $name: $figures"
+        exit 1
+    }
+    return $figures
 }
-puts [format "thd_eye_code_pct = %.3f" [total_distortion thd_eye_code $eye_eq $eye_gain]]
-puts [format "thd_pct = %.3f" [total_distortion thd 0 0]]
+puts [format "thd_eye_code_pct = %.3f" [lindex [total_distortion thd_eye_code $eye_eq $eye_gain] 0]]
+lassign [total_distortion thd 0 0] thd second third
+puts [format "thd_pct = %.3f" $thd]
+puts [format "thd_second_pct = %.3f" $second]
+puts [format "thd_third_pct = %.3f" $third]
+lassign $transistor_thd thd second third
+puts [format "transistor_thd_pct = %.3f" $thd]
+puts [format "transistor_thd_second_pct = %.3f" $second]
+puts [format "transistor_thd_third_pct = %.3f" $third]
+puts [format "transistor_thd_pin_mvpp = %.2f" [expr {2000.0 * $low_pin}]]
+puts "model: distortion done at [elapsed]"
 
 # eye at the eye code: PRBS7 launched at 100 mVpp through the bench cable, as the eye bench
 if {[catch {cable::read_parameters [file join $root cable belden1694a.par]} cable]

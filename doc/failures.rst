@@ -374,3 +374,42 @@ Equalizer stepped alone reads less compression
    tt, against 0.57 dB at 217 mV in the core, where the splitter also hands it a common-mode
    swing. Not fixed: the eq codes at gain 4 are stepped alone to keep the bench's time; at gain 0,
    eq 0, where the rows are read, the chain's figure comes from the core.
+
+No even-order distortion in the model
+   Every stage of the model compressed through an odd limiter, so its THD row (100 mVpp, 100 MHz
+   at the pin, gain 0, eq 0) read 1.73 % at tt, all odd, while the whole front end on transistors
+   (``make thd``) gave 6.22 %, mostly second harmonic: the preamplifier is a single-ended
+   common-source stage whose square law the splitter passes on as a differential signal. Fix: a
+   second-order term x + A2 HP(x^2) ahead of the preamplifier's and the splitter's limiters,
+   fitted from the same tone run on the transistors in the model bench, with the square's DC taken
+   out by a 10 MHz high-pass. The model now reads 6.60 % at tt against 6.29 % on the transistors
+   in the same bench run.
+
+Pin's second harmonic taken off the preamplifier's
+   The first fit referred each stage's second harmonic to its input and took off the one that its
+   input already carried, the preamplifier's included: the pin carries 2.9 % of second harmonic at
+   tt, nearly in quadrature with its fundamental, and the preamplifier's term came out at 4.22 per
+   V. The model then read 9.02 % THD (8.81 % second) against 6.29 % (6.15 %) on the transistors in
+   the same run at tt. The pin's harmonic is the preamplifier's own, fed back through its feedback
+   resistor into the 75-ohm source, and the model's input stage is linear, so the model never
+   carries it. Fix: the preamplifier's term is read against the pin's fundamental alone (3.06 per V
+   at tt); the splitter's still has its input's harmonic taken off.
+
+Second-order term fitted by its size
+   A2 was first given the size of the stage's own second harmonic with the sign of its real part,
+   and the fit failed beyond 45 degrees off the real axis. The splitter's own harmonic is small
+   (0.3 to 0.4 % against the 6 to 8 % that it passes on) and lies 33 degrees off its axis at tt and
+   ss_hot, too near that bound for a term of that size. Fix: A2 is the least-squares one, from the
+   real part, and the phase is printed beside it.
+
+Limiters overstate the odd harmonics at 100 MHz
+   The limiters are fitted to the 752 MHz steps, and at 100 MHz the model's third harmonic is 1.78 %
+   at tt and 1.51 % at ss_hot against 1.31 % and 1.10 % on the transistors in the same runs. Not
+   fixed: the THD row is mostly second order, and the compression row, which the limiters serve,
+   is read at 752 MHz.
+
+Second-order term moves the 1-dB input
+   With the preamplifier's term at 4.22 per V the model's 1-dB input at gain 0, eq 0 fell from
+   158.7 to 150.9 mVpp at tt (0.42 dB from the transistors' 158.4, 0.017 dB before); at 3.06 per V
+   it is 154.2 mVpp (0.24 dB). The square's DC, still in the model during the 23 ns of the 752 MHz
+   tone, shifts the limiters off centre. Not fixed: the row stays met at every corner.

@@ -1,8 +1,8 @@
 // agrim front end, real-number signal path
 //
-// Stages in chain order, each a limiter x / (1 + |x/S|^N)^(1/N) of its own scale S and order N
-// followed by a gain and a cascade of sections, every section discretised by the bilinear
-// transform at the fixed step:
+// Stages in chain order, each a second-order term x + A2 HP(x^2), a limiter x / (1 + |x/S|^N)^(1/N)
+// of its own scale S and order N, a gain and a cascade of sections, every section discretised by
+// the bilinear transform at the fixed step:
 //
 //   cable     (optional) constant-resistance bridged-T sections, (1 + s/wz) / (1 + s/wp)
 //   input     port EMF through 75 ohm to the pin, v(in)/v(port)
@@ -21,6 +21,13 @@
 //   STAGE SETTING section ZERO_HZ ZERO_Q POLE_HZ POLE_Q
 //   STAGE SETTING limit SCALE ORDER   (scale in volts of input; order, how sharply it compresses)
 //   STAGE SETTING expand K            (optional: x (1 + K x^2) ahead of the limiter, K >= 0 per V^2)
+//   STAGE SETTING second A2           (optional: x + A2 HP(x^2) ahead of the limiter, A2 per V)
+//
+// The DC that x^2 carries is taken out by a one-pole high-pass of the square at 10 MHz, as the
+// offset loop takes it out of the transistors' output. It passes the square's content above 30 MHz
+// (the fits' lowest frequency) within 0.5 dB, and 200 MHz within 0.01 dB and 3 degrees; its time
+// constant is 16 ns, so let a large tone settle for 130 ns (eight of them) before reading it.
+// Each stage holds its own high-pass state.
 //
 // SETTING is "all", for a stage that holds at every code, or eqE_gainG for one pair of codes:
 // the VGA's input loads the equalizer differently at each gain code, so the splitter, equalizer
@@ -46,6 +53,8 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
     // settings 0 to 63 are eq * 8 + gain; a stage fitted at every code keeps its values at 0
     localparam int SETTINGS = 64;
     localparam real PI = 3.14159265358979;
+    // corner of the high-pass on each second-order term
+    localparam real SECOND_HIGH_PASS_HZ = 10e6;
 
     real time_step;
     real stage_gain [0:STAGES-1][0:SETTINGS-1];
@@ -59,10 +68,13 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
     real limit_order [0:STAGES-1][0:SETTINGS-1];
     real expansion  [0:STAGES-1][0:SETTINGS-1];
     bit  expanded   [0:STAGES-1][0:SETTINGS-1];
+    real second_order [0:STAGES-1][0:SETTINGS-1];
+    bit  second_given [0:STAGES-1][0:SETTINGS-1];
     bit  compressed [0:STAGES-1][0:SETTINGS-1];
     // 1 for "all", 2 for per-pair lines, 0 before the first line
     int  linear_form [0:STAGES-1];
     int  compression_form [0:STAGES-1];
+    int  second_form [0:STAGES-1];
     bit  linear;
 
     // bilinear coefficients of the setting in use, and its state
@@ -77,6 +89,11 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
     real scale_in_use [0:STAGES-1];
     real order_in_use [0:STAGES-1];
     real expansion_in_use [0:STAGES-1];
+    real second_in_use [0:STAGES-1];
+    // high-pass of x^2: y = c (x - x_previous) + p y_previous
+    real square_previous [0:STAGES-1];
+    real square_high_pass [0:STAGES-1];
+    real high_pass_c, high_pass_p;
 
     // Stage name from its number
     function automatic string stage_name(input int stage);
@@ -180,6 +197,15 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
                     $fatal(1, "model: %s %s: expand is given once per pair", name, setting_word);
                 expansion[stage][setting] = value;
                 expanded[stage][setting] = 1;
+            end else if (kind == "second") begin
+                if ($fscanf(handle, "%g", value) != 1)
+                    $fatal(1, "model: %s %s second needs a value", name, setting_word);
+                if (stage < PREAMP)
+                    $fatal(1, "model: %s has no second-order term; it is linear", name);
+                second_form[stage] = next_form(second_form[stage], shared, name, "second");
+                if (second_given[stage][setting]) $fatal(1, "model: %s %s has two second-order terms", name, setting_word);
+                second_order[stage][setting] = value;
+                second_given[stage][setting] = 1;
             end else begin
                 $fatal(1, "model: unknown kind '%s' for %s", kind, name);
             end
@@ -221,6 +247,7 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
             $fatal(1, "model: %s is not fitted at eq %0d, gain %0d", stage_name(stage), eq, gain);
         scale_in_use[stage] = 0.0;
         expansion_in_use[stage] = 0.0;
+        second_in_use[stage] = 0.0;
         if (stage >= PREAMP && !linear) begin
             compression = compression_form[stage] == 1 ? 0 : eq * 8 + gain;
             if (!compressed[stage][compression])
@@ -229,6 +256,8 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
             scale_in_use[stage] = limit_scale[stage][compression];
             order_in_use[stage] = limit_order[stage][compression];
             if (expanded[stage][eq * 8 + gain]) expansion_in_use[stage] = expansion[stage][eq * 8 + gain];
+            compression = second_form[stage] == 1 ? 0 : eq * 8 + gain;
+            if (second_given[stage][compression]) second_in_use[stage] = second_order[stage][compression];
         end
         k = 2.0 / time_step;
         for (int index = 0; index < MAX_SECTIONS; index++) begin
@@ -249,11 +278,19 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
         setting_in_use[stage] = setting;
     endtask
 
-    // One stage for one step: expansion, limiter, gain, sections in direct form II transposed
+    // One stage for one step: second-order term, expansion, limiter, gain, sections in direct form
+    // II transposed
     function automatic real run_stage(input int stage, input real x);
-        real y;
+        real y, square;
         int setting;
         setting = setting_in_use[stage];
+        if (second_in_use[stage] != 0) begin
+            square = x * x;
+            square_high_pass[stage] = high_pass_c * (square - square_previous[stage])
+                                      + high_pass_p * square_high_pass[stage];
+            square_previous[stage] = square;
+            x = x + second_in_use[stage] * square_high_pass[stage];
+        end
         if (expansion_in_use[stage] > 0) x = x * (1.0 + expansion_in_use[stage] * x * x);
         if (scale_in_use[stage] > 0)
             x = x / $pow(1.0 + $pow((x < 0 ? -x : x) / scale_in_use[stage], order_in_use[stage]),
@@ -274,11 +311,17 @@ module agrim_afe_model #(parameter int MAX_SECTIONS = 10) (
         if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model: give +parameters=FILE");
         linear = $test$plusargs("linear");
         load(path);
+        // bilinear one-pole high-pass s / (s + w)
+        high_pass_c = 1.0 / (1.0 + PI * SECOND_HIGH_PASS_HZ * time_step);
+        high_pass_p = (1.0 - PI * SECOND_HIGH_PASS_HZ * time_step) / (1.0 + PI * SECOND_HIGH_PASS_HZ * time_step);
         for (int stage = 0; stage < STAGES; stage++) begin
             setting_in_use[stage] = -1;
             scale_in_use[stage] = 0.0;
             order_in_use[stage] = 1.0;
             expansion_in_use[stage] = 0.0;
+            second_in_use[stage] = 0.0;
+            square_previous[stage] = 0.0;
+            square_high_pass[stage] = 0.0;
             for (int index = 0; index < MAX_SECTIONS; index++) begin
                 state1[stage][index] = 0.0;
                 state2[stage][index] = 0.0;

@@ -2,7 +2,7 @@
 //
 // Tone mode (+tone_hz): a sine of +tone_amplitude (peak) for +settle seconds and then +cycles
 // whole periods; prints the fundamental of the source and of the output, the output's phase
-// against the source, and the output's harmonics up to +harmonics, as "name = number".
+// against the source, its mean, and its harmonics up to +harmonics, as "name = number".
 // Data mode (+data=FILE, one bit a line): NRZ at +rate with +amplitude peak to peak and linear
 // edges of +edge (0 to 100 %, starting on the bit boundary, as the PRBS source of the eye bench),
 // and writes "time value" of the output from +trace_start to the end into +trace.
@@ -28,7 +28,7 @@ module agrim_afe_model_tb;
     int code, harmonics, steps, first, handle;
     int bits [$];
     string drive_name, data_path, trace_path;
-    real cosine_sum [0:MAX_HARMONICS], sine_sum [0:MAX_HARMONICS], source_cosine, source_sine;
+    real cosine_sum [0:MAX_HARMONICS], sine_sum [0:MAX_HARMONICS], source_cosine, source_sine, output_sum;
 
     // Read a real plusarg, failing when it is missing
     function automatic real real_argument(input string name);
@@ -82,6 +82,7 @@ module agrim_afe_model_tb;
             end
             source_cosine = 0.0;
             source_sine = 0.0;
+            output_sum = 0.0;
             for (int n = 0; n < steps; n++) begin
                 real t, x;
                 t = n * step;
@@ -90,6 +91,7 @@ module agrim_afe_model_tb;
                 if (n >= first) begin
                     source_cosine += x * $cos(2.0 * PI * tone_hz * t);
                     source_sine += x * $sin(2.0 * PI * tone_hz * t);
+                    output_sum += out;
                     for (int k = 1; k <= harmonics; k++) begin
                         cosine_sum[k] += out * $cos(2.0 * PI * k * tone_hz * t);
                         sine_sum[k] += out * $sin(2.0 * PI * k * tone_hz * t);
@@ -100,6 +102,7 @@ module agrim_afe_model_tb;
             $display("harmonic1_phase_degrees = %.6f", 180.0 / PI *
                      $atan2(cosine_sum[1] * source_sine - sine_sum[1] * source_cosine,
                             sine_sum[1] * source_sine + cosine_sum[1] * source_cosine));
+            $display("output_mean = %.9g", output_sum / (steps - first));
             for (int k = 1; k <= harmonics; k++)
                 $display("harmonic%0d_amplitude = %.9g", k, 2.0 * $sqrt(cosine_sum[k] ** 2 + sine_sum[k] ** 2) / (steps - first));
         end else if ($value$plusargs("data=%s", data_path)) begin

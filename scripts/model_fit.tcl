@@ -649,3 +649,115 @@ proc model_fit::cable_lines {parameters} {
     }
     return [list $lines [cable::network_loss 1.5e9 $poles $flat [lrange $values 1 end]]]
 }
+
+# Second harmonic over fundamental of a stage x + A2 (x^2 - a^2/2) through its limiter, for
+# x = a sin, with the phase of the input's fundamental taken out
+# Without a limiter (scale 0) it is A2 a / 2. The limiter x / (1 + |x/scale|^order)^(1/order)
+# follows the second-order term, as in the model; the sum runs over 512 points of one cycle.
+proc model_fit::second_ratio {amplitude second scale order} {
+    variable pi
+    numbers [list $amplitude $second $scale $order] "second-order stage value"
+    if {$amplitude <= 0 || $scale < 0 || ($scale > 0 && $order < 0.5)} {
+        error "model_fit: amplitude $amplitude, scale $scale and order $order are no stage to read"
+    }
+    set points 512
+    set first {0.0 0.0}
+    set second_harmonic {0.0 0.0}
+    for {set n 0} {$n < $points} {incr n} {
+        set theta [expr {2.0 * $pi * ($n + 0.5) / $points}]
+        set x [expr {$amplitude * sin($theta)}]
+        set u [expr {$x + $second * ($x * $x - 0.5 * $amplitude * $amplitude)}]
+        if {$scale > 0} {
+            set u [expr {$u / pow(1.0 + pow(abs($u) / $scale, $order), 1.0 / $order)}]
+        }
+        lset first 0 [expr {[lindex $first 0] + $u * cos($theta)}]
+        lset first 1 [expr {[lindex $first 1] - $u * sin($theta)}]
+        lset second_harmonic 0 [expr {[lindex $second_harmonic 0] + $u * cos(2.0 * $theta)}]
+        lset second_harmonic 1 [expr {[lindex $second_harmonic 1] - $u * sin(2.0 * $theta)}]
+    }
+    # the input's fundamental is -j a: divide by -j
+    set ratio [cdiv $second_harmonic $first]
+    return [expr {-[lindex $ratio 1]}]
+}
+
+# Own second harmonic of a stage from a tone's phasors, {re im}
+# in1 and in2 are the stage input's fundamental and second harmonic, out1 and out2 its output's,
+# and response1 and response2 its fitted linear response at the tone and at twice it, each {re im}.
+# The output's harmonics are referred back through the response, the second harmonic that the
+# input already carries is taken off, and the phase of the input's fundamental is taken out: a
+# stage x + A2 x^2 gives A2 |in1| / 2 on the real axis.
+proc model_fit::second_share {in1 in2 out1 out2 response1 response2} {
+    foreach value [list $in1 $in2 $out1 $out2 $response1 $response2] {
+        if {[llength $value] != 2} {
+            error "model_fit: phasor '$value' is not a pair {re im}"
+        }
+        numbers $value "phasor part"
+    }
+    if {[cabs $in1] == 0.0} {
+        error "model_fit: the stage input has no fundamental"
+    }
+    set ratio [cdiv [cdiv $out2 $response2] [cdiv $out1 $response1]]
+    set through [cdiv $in2 $in1]
+    set own [list [expr {[lindex $ratio 0] - [lindex $through 0]}] [expr {[lindex $ratio 1] - [lindex $through 1]}]]
+    set unit [list [expr {[lindex $in1 0] / [cabs $in1]}] [expr {[lindex $in1 1] / [cabs $in1]}]]
+    return [cdiv $own $unit]
+}
+
+# Second-order coefficient A2 of a stage (per volt of its input) from a tone's phasors
+# Arguments as second_share, then the stage's limiter scale (0 for none) and order. The model's
+# x + A2 x^2 can only put its second harmonic on the real axis, so A2 is the least-squares one:
+# second_ratio at the input's amplitude meets the real part of the stage's own second harmonic.
+# Returns a dict: second (A2), share (that real part, own second harmonic over fundamental) and
+# phase_degrees (how far the own harmonic lies off the real axis, the part that A2 cannot hold).
+proc model_fit::second_fit {in1 in2 out1 out2 response1 response2 scale order} {
+    variable pi
+    set own [second_share $in1 $in2 $out1 $out2 $response1 $response2]
+    lassign $own re im
+    set amplitude [cabs $in1]
+    if {$re == 0.0} {
+        return [dict create second 0.0 share 0.0 phase_degrees [expr {$im == 0.0 ? 0.0 : 90.0}]]
+    }
+    set phase [expr {atan2($im, abs($re)) * 180.0 / $pi}]
+    set target $re
+    # the ratio is nearly proportional to A2: scale A2 until it meets the target
+    set second [expr {2.0 * $target / $amplitude}]
+    # met to 1e-9 of the fundamental, far below any harmonic that a run reads
+    set done 0
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        set ratio [second_ratio $amplitude $second $scale $order]
+        if {abs($ratio - $target) <= 1e-9} {
+            set done 1
+            break
+        }
+        if {$ratio == 0.0 || ($ratio < 0) != ($target < 0)} {
+            error "model_fit: the stage's second harmonic does not follow A2 at $second per V"
+        }
+        set second [expr {$second * $target / $ratio}]
+    }
+    if {!$done} {
+        error "model_fit: A2 did not settle within 30 steps"
+    }
+    return [dict create second $second share $target phase_degrees $phase]
+}
+
+# Total harmonic distortion from the amplitudes of harmonics 1, 2, ... in order
+# Returns {total second third}, each in % of the fundamental.
+proc model_fit::distortion {amplitudes} {
+    if {[llength $amplitudes] < 3} {
+        error "model_fit: need the fundamental and two or more harmonics"
+    }
+    numbers $amplitudes "harmonic amplitude"
+    set fundamental [lindex $amplitudes 0]
+    if {$fundamental <= 0} {
+        error "model_fit: fundamental $fundamental is not positive"
+    }
+    set power 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        if {$amplitude < 0} {
+            error "model_fit: harmonic amplitude $amplitude is negative"
+        }
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    return [list [expr {100.0 * sqrt($power) / $fundamental}] [expr {100.0 * [lindex $amplitudes 1] / $fundamental}] \
+                 [expr {100.0 * [lindex $amplitudes 2] / $fundamental}]]
+}

@@ -70,8 +70,9 @@ proc compression_rows {parameters folder eq gain} {
         }
         set previous [list $vpp $change]
 
+        # 160 ns lets the high-pass of the model's second-order terms settle
         set output [run_model $folder thd_${eq}_${gain}_$vpp [list +parameters=$parameters +eq=$eq +gain=$gain \
-            +drive=pin +tone_hz=100e6 +tone_amplitude=$amplitude +settle=30e-9 +cycles=4 +harmonics=9]]
+            +drive=pin +tone_hz=100e6 +tone_amplitude=$amplitude +settle=160e-9 +cycles=4 +harmonics=9]]
         set power 0.0
         for {set k 2} {$k <= 9} {incr k} {
             set power [expr {$power + [figure $output harmonic${k}_amplitude] ** 2}]

@@ -130,6 +130,56 @@ check "eq 2, gain 3 takes its own gain" {abs($gain - 2.0) < 1e-3} $gain
 lassign [tone $path 1e9 1e-3 {+eq=3 +gain=6 +linear}] gain
 check "a pair that is not fitted fails" {$gain eq ""}
 
+# second-order term x + A2 HP(x^2) ahead of the limiter: a 50 mV tone settled 160 ns
+proc second_tone {path {more {}}} {
+    global image
+    set status [catch {exec vvp -n $image +parameters=$path +tone_hz=100e6 +tone_amplitude=0.05 \
+                           +settle=160e-9 +cycles=10 +harmonics=3 {*}$more 2>@1} output]
+    if {$status || [regexp -line {^(FATAL|ERROR)} $output]} {
+        return [list {} $output]
+    }
+    foreach name {harmonic1_amplitude harmonic2_amplitude output_mean} {
+        regexp -line "^$name = (\\S+)" $output -> value
+        lappend values $value
+    }
+    return $values
+}
+set loose_all {"splitter all limit 100 2" "ctle all limit 100 2" "vga all limit 100 2"}
+# A2 = 2 per V at 50 mV: a second harmonic of A2 a^2 / 2 = 2.5 mV, less 0.01 dB of the high-pass
+set path [parameters second {"preamp all gain 1" "preamp all limit 100 2" "preamp all second 2"} $loose_all]
+lassign [second_tone $path] first second mean
+check "second-order term of 2 per V: 2.5 mV at 50 mV" {abs($second / 2.5e-3 - 1.0) < 0.005} $second
+check "second-order term leaves the fundamental" {abs($first / 0.05 - 1.0) < 1e-3} $first
+# without the high-pass the mean would be A2 a^2 / 2 = 2.5 mV
+check "the square's DC is taken out" {abs($mean) < 2.5e-5} $mean
+lassign [second_tone $path +linear] first second
+check "+linear leaves the second-order term out" {$second < 1e-9} $second
+# the splitter's term adds to the preamplifier's, or with its sign flipped cancels it
+set path [parameters second_sum {"preamp all gain 1" "preamp all limit 100 2" "preamp all second 2"} \
+              [concat $loose_all {"splitter all second 2"}]]
+lassign [second_tone $path] - second
+check "equal terms of two stages add" {abs($second / 5e-3 - 1.0) < 0.02} $second
+set path [parameters second_cancel {"preamp all gain 1" "preamp all limit 100 2" "preamp all second 2"} \
+              [concat $loose_all {"splitter all second -2"}]]
+lassign [second_tone $path] - second
+check "terms of opposite sign cancel" {$second < 0.05 * 2.5e-3} $second
+# a per-pair term acts at its pair only
+set path [parameters second_pair {"preamp all gain 1" "preamp all limit 100 2" "preamp eq0_gain0 second 2"} $loose_all]
+lassign [second_tone $path {+eq=0 +gain=0}] - second
+check "per-pair term at eq 0, gain 0" {abs($second / 2.5e-3 - 1.0) < 0.005} $second
+lassign [second_tone $path {+eq=6 +gain=4}] - second
+check "no term at eq 6, gain 4" {$second < 1e-9} $second
+lassign [second_tone [parameters second_input {"preamp all gain 1" "input all second 2"} $loose_all]] first
+check "a second-order term on the linear input stage fails" {$first eq ""}
+lassign [second_tone [parameters second_twice {"preamp all gain 1" "preamp all second 2" "preamp all second 1"} $loose_all]] first
+check "two second-order terms of one setting fail" {$first eq ""}
+lassign [second_tone [parameters second_mixed {"preamp all gain 1" "preamp all second 2" "preamp eq0_gain0 second 1"} $loose_all]] first
+check "shared and per-pair second-order terms fail" {$first eq ""}
+lassign [second_tone [parameters second_word {"preamp all gain 1" "preamp all second x"} $loose_all]] first
+check "a word for A2 fails" {$first eq ""}
+lassign [second_tone [parameters second_none {"preamp all gain 1" "preamp all second"} $loose_all]] first
+check "a second-order term without its value fails" {$first eq ""}
+
 # garbled and missing parameters fail
 lassign [tone [file join $folder none.par] 1e9 1e-3] gain
 check "missing parameter file fails" {$gain eq ""}

@@ -228,4 +228,79 @@ check "falling gain gives no expansion" {[model_fit::expansion_fit {0.1 0.2} {-0
 check "garbled change fails" {[catch {model_fit::expansion_fit {0.1 0.2} {0.1 x}}]}
 check "one step fails" {[catch {model_fit::expansion_fit {0.1} {0.1}}]}
 
+
+# second-order term: x + A2 (x^2 - a^2/2) gives A2 a / 2 without a limiter, with A2's sign
+check "second ratio of 2.4 per V at 50 mV is 0.06" {abs([model_fit::second_ratio 0.05 2.4 0 2] - 0.06) < 1e-9}
+check "second ratio of -2.4 per V at 50 mV is -0.06" {abs([model_fit::second_ratio 0.05 -2.4 0 2] + 0.06) < 1e-9}
+check "a limiter takes some of the second harmonic" {[model_fit::second_ratio 0.05 2.4 0.1 2] < 0.06}
+check "second ratio of a garbled amplitude fails" {[catch {model_fit::second_ratio x 2.4 0 2}]}
+check "second ratio of no amplitude fails" {[catch {model_fit::second_ratio 0 2.4 0 2}]}
+
+# Phasors of a tone on x + A2 x^2 followed by a limiter and a linear response, by the sum
+# written out here: in1 = a at an angle, in2 the second harmonic that the input already carries,
+# response1 and response2 the response at the tone and at twice it
+proc second_stage {amplitude angle carried second scale order response1 response2} {
+    set points 2000
+    set out1 {0.0 0.0}
+    set out2 {0.0 0.0}
+    for {set n 0} {$n < $points} {incr n} {
+        set theta [expr {2.0 * acos(-1.0) * ($n + 0.5) / $points}]
+        # input a cos(theta + angle) + carried cos(2 theta + 2 angle)
+        set x [expr {$amplitude * cos($theta + $angle) + $carried * cos(2.0 * ($theta + $angle))}]
+        set u [expr {$x + $second * ($x * $x - 0.5 * $amplitude * $amplitude)}]
+        if {$scale > 0} {
+            set u [expr {$u / pow(1.0 + pow(abs($u) / $scale, $order), 1.0 / $order)}]
+        }
+        lset out1 0 [expr {[lindex $out1 0] + 2.0 * $u * cos($theta) / $points}]
+        lset out1 1 [expr {[lindex $out1 1] - 2.0 * $u * sin($theta) / $points}]
+        lset out2 0 [expr {[lindex $out2 0] + 2.0 * $u * cos(2.0 * $theta) / $points}]
+        lset out2 1 [expr {[lindex $out2 1] - 2.0 * $u * sin(2.0 * $theta) / $points}]
+    }
+    set in1 [list [expr {$amplitude * cos($angle)}] [expr {$amplitude * sin($angle)}]]
+    set in2 [list [expr {$carried * cos(2.0 * $angle)}] [expr {$carried * sin(2.0 * $angle)}]]
+    return [list $in1 $in2 [model_fit::cmul $out1 $response1] [model_fit::cmul $out2 $response2] $response1 $response2]
+}
+# an inverting stage of gain 4 with a pole at 150 MHz, read at 100 and 200 MHz
+set response1 [model_fit::cdiv {-4.0 0.0} [list 1.0 [expr {100.0 / 150.0}]]]
+set response2 [model_fit::cdiv {-4.0 0.0} [list 1.0 [expr {200.0 / 150.0}]]]
+set fit [model_fit::second_fit {*}[second_stage 0.05 0.7 0.0 2.4 0 2 $response1 $response2] 0 2]
+check "A2 of 2.4 per V read without a limiter" {[near [dict get $fit second] 2.4 1e-3]} $fit
+check "own share A2 a / 2 = 6 %" {[near [dict get $fit share] 0.06 1e-3] && abs([dict get $fit phase_degrees]) < 0.1} $fit
+set fit [model_fit::second_fit {*}[second_stage 0.05 -1.9 0.0 -2.4 0 2 $response1 $response2] 0 2]
+check "A2 of -2.4 per V read as -2.4" {[near [dict get $fit second] -2.4 1e-3]} $fit
+set fit [model_fit::second_fit {*}[second_stage 0.08 0.3 0.0 1.5 0.1 2.2 $response1 $response2] 0.1 2.2]
+check "A2 of 1.5 per V read through a limiter of 0.1 V at 80 mV" {[near [dict get $fit second] 1.5 0.02]} $fit
+set fit [model_fit::second_fit {*}[second_stage 0.05 0.7 0.002 2.4 0 2 $response1 $response2] 0 2]
+# the input's 2 mV carries through as 4 % (A2 near 4 if it were not taken off); the cross term of
+# the two harmonics in x^2 moves the fundamental by A2 a c, 0.5 %
+check "the input's own second harmonic is taken off" {[near [dict get $fit second] 2.4 0.02]} $fit
+set share [model_fit::second_share {*}[second_stage 0.05 0.7 0.002 0.0 0 2 $response1 $response2]]
+check "a linear stage has no own second harmonic" {[model_fit::cabs $share] < 1e-9} $share
+# the responses swapped misread A2 by the square of their ratio
+lassign [second_stage 0.05 0.7 0.0 2.4 0 2 $response1 $response2] in1 in2 out1 out2
+set fit [model_fit::second_fit $in1 $in2 $out1 $out2 $response2 $response1 0 2]
+# |r2/r1|^2 = (1 + 4/9)/(1 + 16/9) = 0.52, turned by twice the difference of their angles
+set swapped [expr {2.4 * (1.0 + 4.0 / 9.0) / (1.0 + 16.0 / 9.0) * cos(2.0 * (atan(4.0 / 3.0) - atan(2.0 / 3.0)))}]
+check "the responses swapped misread A2 as 0.40 of it" {[near [dict get $fit second] $swapped 1e-3]} $fit
+# a second harmonic turned by 30 degrees keeps its real part, and one in quadrature has none
+lassign [second_stage 0.05 0.0 0.0 2.4 0 2 $response1 $response2] in1 in2 out1 out2
+set turned [model_fit::cmul $out2 [list [expr {cos(acos(-1.0) / 6.0)}] [expr {sin(acos(-1.0) / 6.0)}]]]
+set fit [model_fit::second_fit $in1 $in2 $out1 $turned $response1 $response2 0 2]
+check "turned by 30 degrees: A2 of 2.4 cos 30" {[near [dict get $fit second] [expr {2.4 * cos(acos(-1.0) / 6.0)}] 1e-3]
+    && abs([dict get $fit phase_degrees] - 30.0) < 0.01} $fit
+set fit [model_fit::second_fit $in1 $in2 $out1 [model_fit::cmul $out2 {0.0 1.0}] $response1 $response2 0 2]
+check "in quadrature: no A2, 90 degrees off" {abs([dict get $fit second]) < 1e-9 && abs(abs([dict get $fit phase_degrees]) - 90.0) < 1e-6} $fit
+check "a garbled phasor fails" {[catch {model_fit::second_fit $in1 $in2 {x 0.0} $out2 $response1 $response2 0 2}]}
+check "a missing part of a phasor fails" {[catch {model_fit::second_fit $in1 $in2 {0.1} $out2 $response1 $response2 0 2}]}
+check "no input fundamental fails" {[catch {model_fit::second_fit {0.0 0.0} $in2 $out1 $out2 $response1 $response2 0 2}]}
+
+# distortion: harmonics of 3 % and 4 % make 5 %
+lassign [model_fit::distortion {0.1 0.003 0.004 0.0}] total second third
+check "THD of 3 % and 4 % is 5 %" {abs($total - 5.0) < 1e-9 && abs($second - 3.0) < 1e-9 && abs($third - 4.0) < 1e-9} "$total $second $third"
+lassign [model_fit::distortion {0.1 0.004 0.003}] total second third
+check "second and third kept apart in either order" {abs($second - 4.0) < 1e-9 && abs($third - 3.0) < 1e-9} "$second $third"
+check "distortion of a garbled harmonic fails" {[catch {model_fit::distortion {0.1 x 0.001}}]}
+check "distortion without harmonics fails" {[catch {model_fit::distortion {0.1 0.01}}]}
+check "distortion without a fundamental fails" {[catch {model_fit::distortion {0.0 0.01 0.01}}]}
+
 finish
