@@ -382,34 +382,39 @@ No even-order distortion in the model
    common-source stage whose square law the splitter passes on as a differential signal. Fix: a
    second-order term x + A2 HP(x^2) ahead of the preamplifier's and the splitter's limiters,
    fitted from the same tone run on the transistors in the model bench, with the square's DC taken
-   out by a 10 MHz high-pass. The model now reads 6.60 % at tt against 6.29 % on the transistors
-   in the same bench run.
+   out by a 10 MHz high-pass. The model now reads 6.60, 8.17, 9.03 and 5.13 % at tt, ss_hot,
+   ss_cold and ff_cold against 6.29, 8.09, 8.76 and 4.66 % on the transistors in the same bench
+   runs (pin at 100.8 to 101.1 mVpp); its second harmonic is within 0.26 points of theirs.
 
 Pin's second harmonic taken off the preamplifier's
    The first fit referred each stage's second harmonic to its input and took off the one that its
    input already carried, the preamplifier's included: the pin carries 2.9 % of second harmonic at
-   tt, nearly in quadrature with its fundamental, and the preamplifier's term came out at 4.22 per
-   V. The model then read 9.02 % THD (8.81 % second) against 6.29 % (6.15 %) on the transistors in
+   tt, opposite in phase to the preamplifier's, so the preamplifier's term came out at 4.22 per V
+   instead of 3.06. The model then read 9.02 % THD (8.81 % second) against 6.29 % (6.15 %) on the transistors in
    the same run at tt. The pin's harmonic is the preamplifier's own, fed back through its feedback
    resistor into the 75-ohm source, and the model's input stage is linear, so the model never
    carries it. Fix: the preamplifier's term is read against the pin's fundamental alone (3.06 per V
-   at tt); the splitter's still has its input's harmonic taken off.
+   at tt, 2.46 to 4.00 over the corners); the splitter's still has its input's harmonic taken off.
 
 Second-order term fitted by its size
    A2 was first given the size of the stage's own second harmonic with the sign of its real part,
    and the fit failed beyond 45 degrees off the real axis. The splitter's own harmonic is small
-   (0.3 to 0.4 % against the 6 to 8 % that it passes on) and lies 33 degrees off its axis at tt and
-   ss_hot, too near that bound for a term of that size. Fix: A2 is the least-squares one, from the
-   real part, and the phase is printed beside it.
+   (0.3 to 0.4 % against the 4.5 to 8.6 % that it passes on) and lies 23 to 34 degrees off its
+   axis over the four corners, too near that bound for a term of that size. Fix: A2 is the
+   least-squares one, from the real part, and the phase is printed beside it.
 
 Limiters overstate the odd harmonics at 100 MHz
-   The limiters are fitted to the 752 MHz steps, and at 100 MHz the model's third harmonic is 1.78 %
-   at tt and 1.51 % at ss_hot against 1.31 % and 1.10 % on the transistors in the same runs. Not
-   fixed: the THD row is mostly second order, and the compression row, which the limiters serve,
-   is read at 752 MHz.
+   The limiters are fitted to the 752 MHz steps, and at 100 MHz the model's third harmonic is 1.78,
+   1.51, 2.25 and 1.98 % at tt, ss_hot, ss_cold and ff_cold against 1.31, 1.10, 1.88 and 1.36 % on
+   the transistors in the same runs; most of the model's excess THD is this. Not fixed: the THD
+   row is mostly second order, and the compression row, which the limiters serve, is read at
+   752 MHz.
 
 Second-order term moves the 1-dB input
    With the preamplifier's term at 4.22 per V the model's 1-dB input at gain 0, eq 0 fell from
    158.7 to 150.9 mVpp at tt (0.42 dB from the transistors' 158.4, 0.017 dB before); at 3.06 per V
-   it is 154.2 mVpp (0.24 dB). The square's DC, still in the model during the 23 ns of the 752 MHz
-   tone, shifts the limiters off centre. Not fixed: the row stays met at every corner.
+   it is 154.2 mVpp (0.24 dB), and the row reads 0.29, 0.05 and 0.12 dB at ss_hot, ss_cold and
+   ff_cold. The square's DC, still in the model during the 23 ns of the 752 MHz tone, shifts the
+   limiters off centre, and the second harmonic takes some of their headroom: in model runs at tt
+   at 79 mV peak, A2 = 3.06 per V cost 0.053 dB of gain with the high-pass and 0.020 dB with the
+   DC taken out exactly. Not fixed: the row stays met at every corner.

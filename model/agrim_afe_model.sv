@@ -1,8 +1,8 @@
 // agrim front end, real-number signal path
 //
-// Stages in chain order, each a second-order term x + A2 HP(x^2), a limiter x / (1 + |x/S|^N)^(1/N)
-// of its own scale S and order N, a gain and a cascade of sections, every section discretised by
-// the bilinear transform at the fixed step:
+// Stages in chain order, each a gain and a cascade of sections, every section discretised by the
+// bilinear transform at the fixed step; from the preamplifier on, a second-order term
+// x + A2 HP(x^2) and a limiter x / (1 + |x/S|^N)^(1/N) of its own scale S and order N go ahead:
 //
 //   cable     (optional) constant-resistance bridged-T sections, (1 + s/wz) / (1 + s/wp)
 //   input     port EMF through 75 ohm to the pin, v(in)/v(port)
@@ -23,18 +23,19 @@
 //   STAGE SETTING expand K            (optional: x (1 + K x^2) ahead of the limiter, K >= 0 per V^2)
 //   STAGE SETTING second A2           (optional: x + A2 HP(x^2) ahead of the limiter, A2 per V)
 //
-// The DC that x^2 carries is taken out by a one-pole high-pass of the square at 10 MHz, as the
-// offset loop takes it out of the transistors' output. It passes the square's content above 30 MHz
+// The DC that x^2 carries is taken out by a one-pole high-pass of the square, HP, at 10 MHz. The
+// offset loop takes it out of the transistors' output below 0.13 to 2.1 MHz; the model's corner
+// sits higher so that a tone settles in a short run. It passes the square's content above 30 MHz
 // (the fits' lowest frequency) within 0.5 dB, and 200 MHz within 0.01 dB and 3 degrees; its time
 // constant is 16 ns, so let a large tone settle for 130 ns (eight of them) before reading it.
-// Each stage holds its own high-pass state.
+// Each stage holds its own high-pass state; a stage or pair without a second line has none.
 //
 // SETTING is "all", for a stage that holds at every code, or eqE_gainG for one pair of codes:
 // the VGA's input loads the equalizer differently at each gain code, so the splitter, equalizer
 // and VGA are fitted at each pair that is used. Run at a pair that the file does not hold, the
 // model stops. The preamplifier, splitter, equalizer and VGA compress with their limiter at the
-// pair in use; +linear leaves compression out, for small-signal runs at pairs whose compression
-// was not measured.
+// pair in use; +linear leaves compression and the second-order terms out, for small-signal runs
+// at pairs whose compression was not measured.
 //
 // Input is the pin voltage (drive = 0) or the port EMF (drive = 1, through the input stage);
 // both take the cable first when it is loaded. The output is outp - outn.
