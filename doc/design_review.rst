@@ -499,15 +499,6 @@ and Drawn blocks with diffusion stress).
      - Each stage's limiter is fitted to stepped tones at the pair it is used at, and a stage
        whose compression is too small to read fails the bench.
      - Row ``model_compression``, against the bench's own transistor steps at gain 0, eq 0.
-   * - 57
-     - The model's stages compress through odd limiters, so it carries no second harmonic. A
-       transistor deck of the THD row's tone at gain 0, eq 0 at tt gave 6.22 %, almost all of it
-       the second harmonic of the single-ended preamplifier, where the model gave 1.73 %.
-     - high
-     - The preamplifier and splitter carry a second-order term ahead of their limiters, fitted in
-       the model bench from its own transistor run of the same tone, which the bench prints beside
-       the model's THD.
-     - Row ``thd`` (stretch, on the model); ``make thd`` beside CI.
    * - 52
      - No noise figure was given.
      - medium
@@ -522,6 +513,15 @@ and Drawn blocks with diffusion stress).
        stamped with its script, unit subcircuits in ``bias_ref`` and ``idac``, and the block
        benches' held code in one include.
      - None needed.
+   * - 57
+     - The model's stages compress through odd limiters, so it carries no second harmonic. A
+       transistor deck of the THD row's tone at gain 0, eq 0 at tt gave 6.22 %, almost all of it
+       the second harmonic of the single-ended preamplifier, where the model gave 1.73 %.
+     - high
+     - The preamplifier and splitter carry a second-order term ahead of their limiters, fitted in
+       the model bench from its own transistor run of the same tone, which the bench prints beside
+       the model's THD.
+     - Row ``thd`` (stretch, on the model); ``make thd`` beside CI.
 
 The redrawn blocks were then read by a reviewer new to them, as a layout designer would, with
 their scripts, pictures, finger files and the runs beside CI. It found three cases and checked the
