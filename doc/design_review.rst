@@ -513,7 +513,7 @@ and Drawn blocks with diffusion stress).
        stamped with its script, unit subcircuits in ``bias_ref`` and ``idac``, and the block
        benches' held code in one include.
      - None needed.
-   * - 57
+   * - 54
      - The model's stages compress through odd limiters, so it carries no second harmonic. A
        transistor deck of the THD row's tone at gain 0, eq 0 at tt gave 6.22 %, almost all of it
        the second harmonic of the single-ended preamplifier, where the model gave 1.73 %.
@@ -538,7 +538,7 @@ against the current limits, and the symmetry of the splitter's couplings.
      - Severity
      - Fix
      - Covered by
-   * - 54
+   * - 55
      - With wire resistance the preamplifier's S11 at ss_hot is -11.87 dB to 1.5 GHz and -14.40
        dB to 1 GHz, against -13.87 and -17.46 dB with capacitance only: 8.2 ohm of wire sits in
        series with Rf, 5.0 ohm between out and M1's drains and 2.6 ohm under M1's sources.
@@ -548,14 +548,14 @@ against the current limits, and the symmetry of the splitter's couplings.
        the heads' poly contacts. The locked row holds; the stretch figure stays unmet beside CI
        (``signoff/pending``, ``layout_rc_s11_stretch``).
      - ``make layout-rc``.
-   * - 55
+   * - 56
      - Each middle pair unit of the splitter lands its output on the far collector through one
        via2 cut: 0.375 mA at tt and 0.445 mA at ff_cold with low poly, 93 % of the cut's limit.
      - low
      - The crossing columns widen to 1.0 um over the far collector, so two cuts land, as at the
        end units' drops.
      - Cut count in the GDS; ``make layout-rc``.
-   * - 56
+   * - 57
      - The splitter's substrate tap strips between the gate channels had no metal: their middle
        sat about 415 ohm from the ring.
      - low
