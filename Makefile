@@ -93,7 +93,7 @@ sweep-untrimmed: build
 
 # each block's shortest benches at the crossed corners, beside CI
 crossed: build
-	signoff sim $(CROSSED) s11 gain boost p1db loop refloop startup startup_slow cal offset offset_loop trip --samples 0 \
+	signoff sim $(CROSSED) s11 gain boost p1db loop refloop startup startup_slow cal offset offset_loop trip noise --samples 0 \
 	    --corner $(CROSSED_CORNERS) --out $(BUILD)/sweeps/crossed
 	cat $(BUILD)/sweeps/crossed/spec/table.md
 

@@ -79,6 +79,13 @@ p1db``); its figures below are from that run. The startup bench has since been s
 mismatch rows (``ir_error``, ``output_offset`` and the signal path's) and the eye are not run at
 the crossings.
 
+The preamplifier and the splitter were then drawn again (Design review record, section Review of
+the drawn core), so the benches that use them ran again at the ten crossings on commit a1ce342 on
+2026-12-20 (``signoff sim sweeps/crossed.toml s11 gain boost p1db loop offset offset_loop noise
+--samples 0``, extracted layouts). The rows of those benches below are from that run; the
+reference, calibration, start-up and comparator rows do not use the drawn blocks and are from the
+earlier one.
+
 .. list-table::
    :header-rows: 1
 
@@ -140,9 +147,9 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - best
    * - s11 (dB)
      - at most -10
-     - -14.53
+     - -14.44
      - ff_hot_high_rc
-     - -24.64
+     - -24.56
    * - lf_gain (dB)
      - at least 12
      - 13.07
@@ -150,24 +157,24 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - 25.93
    * - boost (dB)
      - at least 6
-     - 7.55
+     - 7.77
      - fs_hot
-     - 9.06
+     - 9.28
    * - p1db (mVpp)
      - at least 100
-     - 122.0
+     - 121.5
      - ff_cold_high_rc
-     - 192.8
+     - 191.9
    * - preamp_stability (deg)
      - at least 45
-     - 69.6
+     - 70.2
      - ff_cold_high_rc
-     - 78.0
+     - 78.4
    * - copy_stability (deg)
      - at least 45
-     - 61.9
+     - 61.3
      - ff_cold_high_rc
-     - 71.8
+     - 71.2
    * - reference_stability (dB)
      - at most -2
      - -8.82
@@ -198,6 +205,11 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - 1.0
      - ff_hot_high_rc, ff_cold_high_rc, ss_cold_high_supply
      - 0
+   * - noise_margin
+     - at least 7
+     - 34.5
+     - ss_hot_low_rc
+     - 58.7
    * - offset_loop_stability (deg)
      - at least 45
      - not measured

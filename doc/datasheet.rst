@@ -398,7 +398,7 @@ Limits
   -0.45 dB at every frequency. The loop is stable there but cancels only about half of the
   offset, and its phase margin is not defined. At the eye code its gain is 9.7 dB there
   (*Corners beside CI*, section *Crossed corners*).
-- At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input is 122.0 mVpp, the least of the
+- At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input is 121.5 mVpp, the least of the
   ten crossings run beside the sign-off (*Corners beside CI*, section *Crossed corners*).
 - There is no input attenuator. The 1-dB input is 138.2 mVpp at ss_cold, so a full 800 mVpp
   launch over a short cable compresses the chain. There is no adaptive equalizer control; you set
