@@ -161,7 +161,7 @@ Choosing the eq and gain codes
 
 Set the eq code for the cable's loss at 1.5 GHz and the gain code for the slicer's input range.
 The table gives the eye on the model of the chain (fitted by the model bench at tt to the
-transistor runs of commit a1ce342, extracted preamplifier and splitter) through the bench cable
+transistor runs of commit 250b861, extracted preamplifier and splitter) through the bench cable
 type at each length, PRBS7 launched at 100 mVpp, gain 4, from ``make model-eye``. Each cell is
 eye height (mV, differential) / eye width (UI); 0 means closed.
 
@@ -177,69 +177,69 @@ eye height (mV, differential) / eye width (UI); 0 means closed.
      - 15 dB (56.9 m)
      - 18 dB (68.2 m)
    * - 0
-     - 439 / 0.89
-     - 272 / 0.76
-     - 125 / 0.55
-     - 16 / 0.17
+     - 439 / 0.88
+     - 271 / 0.73
+     - 123 / 0.49
+     - 0
      - 0
      - 0
      - 0
    * - 1
-     - 484 / 0.91
-     - 361 / 0.83
-     - 202 / 0.68
-     - 79 / 0.45
-     - 13 / 0.13
+     - 483 / 0.89
+     - 360 / 0.81
+     - 201 / 0.63
+     - 77 / 0.36
+     - 0
      - 0
      - 0
    * - 2
-     - 438 / 0.91
-     - 371 / 0.86
-     - 257 / 0.75
-     - 126 / 0.57
-     - 52 / 0.39
+     - 437 / 0.90
+     - 369 / 0.83
+     - 256 / 0.71
+     - 125 / 0.50
+     - 50 / 0.30
      - 0
      - 0
    * - 3
-     - 398 / 0.91
-     - 340 / 0.87
-     - 274 / 0.79
-     - 166 / 0.65
-     - 86 / 0.51
-     - 10 / 0.07
+     - 398 / 0.90
+     - 337 / 0.84
+     - 270 / 0.75
+     - 164 / 0.59
+     - 84 / 0.45
+     - 0
      - 0
    * - 4
-     - 364 / 0.90
-     - 311 / 0.87
-     - 253 / 0.81
-     - 193 / 0.71
-     - 117 / 0.58
-     - 39 / 0.35
+     - 363 / 0.89
+     - 306 / 0.84
+     - 248 / 0.77
+     - 185 / 0.66
+     - 115 / 0.55
+     - 38 / 0.25
      - 0
    * - 5
-     - 317 / 0.89
-     - 281 / 0.86
-     - 229 / 0.81
-     - 180 / 0.73
-     - 138 / 0.64
-     - 66 / 0.44
+     - 317 / 0.87
+     - 270 / 0.84
+     - 222 / 0.78
+     - 175 / 0.69
+     - 131 / 0.61
+     - 65 / 0.42
      - 0
    * - 6
-     - 277 / 0.87
-     - 250 / 0.84
-     - 207 / 0.81
-     - 163 / 0.75
-     - 133 / 0.69
-     - 85 / 0.53
-     - 35 / 0.27
+     - 278 / 0.84
+     - 237 / 0.82
+     - 195 / 0.78
+     - 156 / 0.71
+     - 127 / 0.65
+     - 81 / 0.51
+     - 34 / 0.24
    * - 7
-     - 223 / 0.32
-     - 209 / 0.79
-     - 179 / 0.78
-     - 150 / 0.76
-     - 124 / 0.72
-     - 88 / 0.65
-     - 69 / 0.44
+     - 223 / 0.31
+     - 199 / 0.77
+     - 165 / 0.76
+     - 136 / 0.74
+     - 117 / 0.70
+     - 84 / 0.63
+     - 63 / 0.43
 
 .. list-table:: Eq code with the highest eye on the model
    :header-rows: 1
@@ -264,18 +264,18 @@ eye height (mV, differential) / eye width (UI); 0 means closed.
 Between the lengths run, take the code of the nearer one.
 
 The eye height that the specification asks (60 mV, 0.5 UI) is met on the model up to 12 dB at
-eq 3 to 7 and up to 15 dB at eq 6 and 7 only; no code opens 18 dB to 0.5 UI. Eq 7 over a short
-cable over-peaks (0.32 UI at 0 m). These are model figures: the model leaves the offset loop out,
-takes the pin as matched to the line, and compresses each stage as stepped at its (eq, gain) pair;
-at the eye code it reads 0.5 to 1.0 dB above the transistor eye bench. At 9 dB and eq 6 it gives
-163 mV and 0.75 UI where the transistor eye bench gives the figure in the results below.
+eq 4 to 7 and up to 15 dB at eq 6 and 7 only; no code opens 18 dB to 0.5 UI. Eq 7 over a short
+cable over-peaks (0.31 UI at 0 m). These are model figures: the model leaves the offset loop out,
+takes the pin as matched to the line, and compresses each stage as stepped at its (eq, gain) pair,
+with the second harmonic of the preamplifier and splitter. At 9 dB and eq 6 it gives 156 mV and
+0.71 UI where the transistor eye bench gives the figure in the results below.
 
 The sign-off's eye bench runs eq 6, gain 4 at every corner on the 9 dB cable. The model puts eq 4
-ahead there (193 against 163 mV); the transistor eye at eq 4 was not run. Keep the gain code so
+ahead there (185 against 156 mV); the transistor eye at eq 4 was not run. Keep the gain code so
 that the swing at ``outp - outn`` stays inside the slicer's range: the VGA's codes are not equal
 steps (code 1 adds about 11 dB to code 0, and codes 1 to 7 span about 3 dB; see the gain curve),
-and at the eye code the chain reaches its 1-dB point at 90.9 mVpp at the pin on the model, where
-at gain 0, eq 0 it reaches it at 158.0 mVpp (``make model-compression``), so over a short cable
+and at the eye code the chain reaches its 1-dB point at 89.9 mVpp at the pin on the model, where
+at gain 0, eq 0 it reaches it at 154.4 mVpp (``make model-compression``), so over a short cable
 you lower the gain code or the launch.
 
 Results

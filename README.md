@@ -194,13 +194,12 @@ named under Results (175 CPU-minutes). The make targets beside CI take 3 to 60 m
 cores; their results are in Corners beside CI, the datasheet and above.
 
 Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression`
-and `make model-eye` ran on the parameters of a model bench run at tt on commit a1ce342 (whose
-circuits and model are those of the run named under Results); `make model-calibration` ran on
-commit 3a2e527:
+and `make model-eye` ran on the parameters of a model bench run at tt on commit 250b861, the
+commit of the run named under Results; `make model-calibration` ran on commit 3a2e527:
 
 | target | result |
 |---|---|
-| `make model-compression` | the model's chain is 1 dB compressed at 90.9 mVpp at the pin at the eye code and at 158.0 mVpp at gain 0, eq 0; THD at 100 mVpp is 5.0 % at the eye code and 1.7 % at gain 0, eq 0, where the transistors give 6.2 % (`make thd`, commit 3a2e527, almost all of it second harmonic, which the model does not carry) |
+| `make model-compression` | the model's chain is 1 dB compressed at 89.9 mVpp at the pin at the eye code and at 154.4 mVpp at gain 0, eq 0; THD at 100 mVpp is 7.9 % at the eye code and 6.6 % at gain 0, eq 0, where the transistors give 6.2 % (`make thd`, commit 3a2e527), almost all of it the preamplifier's second harmonic |
 | `make model-eye` | the eye over eq codes and cable loss, and the code to set for each length: the datasheet, section Choosing the eq and gain codes |
 | `make model-calibration` | 204 points from 0.78 to 1.45 of the nominal untrimmed I·R, at 0 and ±12 mV of comparator offset: none failed, worst held error 1.30 % with no offset and 2.66 % with offset, cal_done 151 ns after release at every point |
 
