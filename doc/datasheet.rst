@@ -281,7 +281,7 @@ you lower the gain code or the launch.
 Results
 -------
 
-Every figure in the table comes from the clean-clone sign-off run of commit 6aefa6f on
+Every figure in the table comes from the clean-clone sign-off run of commit 250b861 on
 2026-12-20 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
 PASS, every planted fault caught). ``make results`` writes it from that run's values, and the
 project overview (*agrim-frontend*, section *Results*) holds the same table. Each cell is the worst
@@ -312,7 +312,7 @@ Curves
 
 ``make plots`` (``scripts/plots.tcl`` through gnuplot) draws these curves from the runs of a whole
 sign-off. The ones shown come from the same clean-clone run as the results table (commit
-6aefa6f), with the preamplifier and the splitter extracted and every other block as its
+250b861), with the preamplifier and the splitter extracted and every other block as its
 schematic, at every corner unless the caption says otherwise.
 
 .. figure:: eye.png
@@ -409,13 +409,14 @@ Limits
 - The noise figure is an estimate from ``.noise`` at the eye code; ngspice's devices are silent
   in transient, so the eye itself is noiseless.
 - THD of a 100 mVpp, 100 MHz tone at gain 0, eq 0 misses the specification's 2 % stretch figure
-  at ss_cold on the model (2.14 %): the stages are sized for the 1-dB input, not for 2 % at
-  100 mVpp.
+  at every corner on the model (5.1 to 9.1 %), as on the transistors (4.7 to 8.8 % in the model
+  bench's own transistor run): almost all of it is the second harmonic of the single-ended
+  preamplifier. The stages are sized for the 1-dB input, not for 2 % at 100 mVpp.
 - The model leaves the offset loop out and takes the pin as matched to the line. It holds the
   (eq, gain) pairs that its bench sweeps (every eq code at gain 4, every gain code at eq 6, and
-  eq 0 with gain 0), compresses each stage as stepped at its pair, and is linear at the gain
-  codes other than 4 at eq 6. Its eye at the eye code reads 0.5 to 1.0 dB above the transistor
-  eye bench's.
+  eq 0 with gain 0), compresses each stage as stepped at its pair, carries the second harmonic
+  of the preamplifier and splitter, and is linear at the gain codes other than 4 at eq 6. Its eye
+  at the eye code reads 0.05 to 0.23 dB above the transistor eye bench's.
 - With wire resistance the worst \|S11\| to 1 GHz at ss_hot is -14.46 dB, over the -15 dB
   stretch figure; sign-off extracts capacitance only.
 - Only the preamplifier and the splitter are drawn.
