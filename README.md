@@ -53,8 +53,8 @@ The datasheet is `doc/datasheet.rst`.
 
 Every figure below comes from `.ci/run` on a clean clone of commit 250b861 on 2026-12-20 (the
 whole `signoff run` of `signoff/agrim.toml` and `signoff/agrim_layout.toml` on this machine; both
-SIGNOFF PASS, every planted fault caught); the commits after it change documents, plots, the
-wording of `signoff/pending` and of one row's reason only. `make results` writes the table from that run's values: the
+SIGNOFF PASS, every planted fault caught); the commits after it change documents, the wording of
+`signoff/pending` and of one row's reason, and the bench list of `make crossed` only. `make results` writes the table from that run's values: the
 worst of each row at each corner (the least for a lower limit, the greatest for an upper one, the
 range for a two-sided row or one with no limit). The datasheet holds the same table. In the
 chain's benches the preamplifier and splitter are their extracted layouts (capacitance only) and
