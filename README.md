@@ -193,7 +193,9 @@ listed in `signoff/pending`.
 CI runs `.ci/run`, which installs what it needs (make, Tcl with tcllib and gnuplot from Debian's
 packages) and calls `make test` on a clean clone; it took 29.3 minutes on 8 cores for the commit
 named under Results (184 CPU-minutes, with a model sweep running beside it on the same machine),
-and 26.2 minutes for 6aefa6f, whose figures differ only in the model's rows. The make targets beside CI take 3 to 60 minutes on 8
+and 26.2 minutes for 6aefa6f, whose figures differ only in the model's rows. A clean-clone run of
+8776b2b, the last commit before this sentence, took 27.7 minutes and printed every figure of the
+table to the last digit. The make targets beside CI take 3 to 60 minutes on 8
 cores; their results are in Corners beside CI, the datasheet and above.
 
 Each of these records comes from the model, beside CI, on 2026-12-20. `make model-compression`
