@@ -4,11 +4,17 @@ offset loop gain, phase margin and high-pass corner
 * core gives Z, the same into a second core whose sense nodes are held at AC ground (error
 * amplifier's input gone, loop dead) gives Z0, and T = Z0/Z - 1. The loop's unity-gain frequency is
 * also the high-pass corner that it puts on the data path. Read at the eye code (eq 6, gain 4) and
-* at the codes of the most and the least loop gain (eq 0 with gain 7 and gain 0).
+* at eq 0 with gain 7 and with gain 0, the most and the least loop gain of the gain codes at eq 0.
+* At gain 0 the loop gain falls further as the eq code rises and is under unity at eq 7 at ss_hot,
+* where the loop is stable but has no unity crossing to read; this bench does not read those codes.
 
 .include $ROOT/benches/slicer_load.spice
 .include $ROOT/cells/afe_core.spice
 
+* supply for the pins' alters
+* An alter in the control section takes no {vdd}: ngspice drops a braced value with only a
+* warning and keeps the old one.
+.csparam supply={vdd}
 vsupply vdd 0 {vdd}
 vref_source vref_bench 0 0.9
 rref vref_bench vref 1k
@@ -75,11 +81,11 @@ echo "offset_phase_margin_deg = $&margin"
 echo "offset_loop_gain_eye_db = $&dc_db"
 echo "offset_high_pass_eye_mhz = $&corner_mhz"
 
-* most loop gain: eq 0, gain 7
+* most loop gain at eq 0: gain 7
 alter veq1 dc = 0
 alter veq2 dc = 0
-alter vgain0 dc = {vdd}
-alter vgain1 dc = {vdd}
+alter vgain0 dc = $&supply
+alter vgain1 dc = $&supply
 ac dec 20 100 100meg
 let z = v(xcore.xoffset.error_p) - v(xcore.xoffset.error_n)
 let z0 = v(xdead.xoffset.error_p) - v(xdead.xoffset.error_n)
@@ -97,7 +103,7 @@ echo "offset_phase_margin_deg = $&margin"
 echo "offset_loop_gain_most_db = $&dc_db"
 echo "offset_high_pass_most_mhz = $&corner_mhz"
 
-* least loop gain: eq 0, gain 0
+* least loop gain at eq 0: gain 0
 alter vgain0 dc = 0
 alter vgain1 dc = 0
 alter vgain2 dc = 0

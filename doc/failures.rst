@@ -125,6 +125,15 @@ Compression reference read high through a flat window
    apart again, since the 1-dB input now lies lower: 157.1 mVpp at tt and 139.1 at ss_cold
    (single p1db runs, extracted preamplifier and splitter).
 
+Offset loop read at gain 4 for gain 7
+   The ``offset_loop`` bench set gain 7 for its section of most loop gain with ``alter vgain0 dc =
+   {vdd}``. ngspice takes no braced parameter in a control-section alter: it printed "Unable to
+   determine the value", kept 0 V on gain0 and gain1 and ran on, so that section read eq 0 with
+   gain 4: 20.2 dB of loop gain at ss_hot, where gain 7 gives 20.7 dB (single ``offset_loop`` runs
+   at ss_hot before and after the fix, extracted preamplifier and splitter). Fix: the supply comes
+   to the control section as ``.csparam supply={vdd}`` and the alters take ``$&supply``, as in the
+   eye bench.
+
 Layout
 ------
 
