@@ -59,7 +59,7 @@ $(BUILD)/cable/cable.spice: cable/cable.tcl cable/belden1694a.par
 	@mkdir -p $(@D)
 	tclsh cable/cable.tcl cable/belden1694a.par $@
 
-# PRBS7 source from power-up to the end of the eye window
+# PRBS7 source from t = 0 to the end of the eye window
 $(BUILD)/prbs/prbs7.spice: scripts/prbs.tcl Makefile
 	@mkdir -p $(@D)
 	tclsh scripts/prbs.tcl -name vdata -plus emf -minus 0 -bits 860 -rate 3e9 -amplitude 0.2 -start 0 -out $@

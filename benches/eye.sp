@@ -1,4 +1,5 @@
-agrim eye bench: PRBS7 through the cable from power-up, calibration, then the eye
+agrim eye bench: PRBS7 through the cable from t = 0, calibration, then the eye
+* The run starts from a DC operating point with the supply up and the coupling capacitor charged.
 * Data is on the line from t = 0, through the calibration (reset released at 20 ns, cal_done near
 * 170 ns) and into the eye window, two PRBS7 periods from 200 ns (bit 600) to 284.67 ns.
 * The equalizer and gain codes below are the recorded eye code, the same at every corner.

@@ -61,9 +61,9 @@ set tone_step 40p
 # evenly between the ends, so the ends must be exactly three decades apart)
 set ac_start [format %.10g [expr {1.5e9 * pow(10.0, -44.0 / 20.0)}]]
 set ac_stop [format %.10g [expr {1.5e9 * pow(10.0, 16.0 / 20.0)}]]
-# The offset loop puts a high-pass corner of 0.13 to 2.1 MHz on the data path, a zero at 0 Hz
-# that no section of the model can hold. The model leaves the loop out, and the fits start at
-# 30 MHz, over ten times the highest corner.
+# The offset loop puts a high-pass corner on the data path (0.13 to 2.2 MHz at the codes that its
+# bench reads), a zero at 0 Hz that no section of the model can hold. The model leaves the loop
+# out, and the fits start at 30 MHz, over ten times the highest corner read.
 set fit_low 30e6
 set fit_high 6e9
 set agreement_frequency 1.5e9

@@ -84,7 +84,10 @@ the drawn core), so the benches that use them ran again at the ten crossings on 
 2026-12-20 (``signoff sim sweeps/crossed.toml s11 gain boost p1db loop offset offset_loop noise
 --samples 0``, extracted layouts). The rows of those benches below are from that run; the
 reference, calibration, start-up and comparator rows do not use the drawn blocks and are from the
-earlier one.
+earlier one. The ``offset_loop`` bench's section at gain 7 was then repaired (Design
+failures, section Offset loop read at gain 4 for gain 7), so that bench ran again at the ten
+crossings on 2026-12-21 with the bench of commit 0c0dd41 (``signoff sim sweeps/crossed.toml
+offset_loop --samples 0``, extracted layouts); its row below is from that run.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +163,7 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - 7.77
      - fs_hot
      - 9.28
-   * - p1db (mVpp)
+   * - p1db, gain 0, eq 0 (mVpp)
      - at least 100
      - 121.5
      - ff_cold_high_rc
@@ -214,14 +217,16 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
      - at least 45
      - not measured
      - ff_hot_low_rc
-     - 88.7 to 97.6 elsewhere
+     - 88.3 to 97.0 elsewhere
 
-Every row holds at every crossing but one. At ff_hot_low_rc with gain code 0 the offset loop's
-gain is -0.45 dB at every frequency, so the loop has no unity-gain crossing, its phase margin is
-not defined, and the bench's measure fails. The loop is stable there but cancels only about half
+Every row holds at every crossing but one. At ff_hot_low_rc with gain code 0 and eq 0 the offset
+loop's gain is -0.45 dB at every frequency, so the loop has no unity-gain crossing, its phase
+margin is not defined, and the bench's measure fails. The loop is stable there but cancels only about half
 of the offset at that code; at the eye code its gain is 9.7 dB there. It stands in
-``signoff/pending`` as ``crossed_offset_loop``. The least loop gain at gain code 0 is also low at
-sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and ss_hot_low_rc (3.1 dB).
+``signoff/pending`` as ``crossed_offset_loop``. The loop gain at gain code 0 and eq 0, the least
+of the codes that the bench reads, is also low at sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and
+ss_hot_low_rc (3.1 dB). It is not the least over the codes: at gain 0 the loop gain falls as the
+eq code rises, and the bench reads no eq code but 0 and the eye code's 6.
 
 Before the VGA was resized for these crossings, lf_gain read 8.98 dB at ff_hot_low_rc, 9.36 dB at
 ss_hot_low_rc, 11.52 dB at sf_hot and 11.59 dB at fs_hot (Design failures, section VGA and boost).

@@ -29,8 +29,9 @@ Block diagram
 
 The chain is DC-coupled from the preamplifier to the slicer. The offset loop low-passes
 ``outp - outn`` at about 100 kHz and steers a 0.4 mA tail between the splitter's loads, which puts
-a high-pass corner of 0.13 to 2.1 MHz on the data path. The preamplifier runs from the untrimmed
-bias ``vbu``, so its input level does not move with the trim code. The calibration search is
+a high-pass corner of 0.13 to 2.2 MHz on the data path at eq 0 with gain 0 and with gain 7 and at
+the eye code (eq 6, gain 4), the codes that its bench reads. The preamplifier runs from the
+untrimmed bias ``vbu``, so its input level does not move with the trim code. The calibration search is
 synthesisable SystemVerilog (``cal_sar``); in every simulation of the chain it runs as RTL in
 Icarus through ngspice's d_cosim, and the stock OpenROAD flow places and routes it alone on
 sky130_fd_sc_hd with positive setup and hold slack at its slow and fast corners.
@@ -124,7 +125,7 @@ You bring the IP up in this order:
 #. Hold ``rst_n`` low while vdd and vref come up. While it is low the trim code is 16, the
    half-step unit of the DAC is off, and ``cal_done`` is low.
 #. Run ``clk_cal`` and set the eq and gain codes. Data may already be on the cable. The eye
-   bench sends PRBS7 from power-up through the calibration.
+   bench sends PRBS7 from the start of its run through the calibration.
 #. Release ``rst_n`` at least 1 µs after vdd and vref are valid.
 #. Wait for ``cal_done``. The search takes two clock cycles to synchronise the release, then one
    bit a cycle from the top bit down. For each bit the DAC takes its trial code on a rising edge
@@ -133,6 +134,10 @@ You bring the IP up in this order:
    180 ns at 50 MHz depending on where the release falls against ``clk_cal``. The half-step unit
    turns on with ``cal_done``, so the held current is within half a step of its target, and the
    comparator's clock stops.
+#. Take the output as valid only once the off-chip coupling capacitor has charged to the pin's
+   bias through the line and the pin, which takes several of its time constants after power-up
+   (microseconds with 10 nF, longer with a larger capacitor) and ends well after ``cal_done``;
+   the eye bench starts from an operating point with it already charged.
 #. Read the held code on ``cal_code[4:0]`` if you test it. It stays until the next reset.
 
 .. list-table::
@@ -148,7 +153,7 @@ You bring the IP up in this order:
      - 149.3 ns at every corner, at most 300 ns by the specification
      - cal bench, schematic
    * - offset loop high-pass corner
-     - 0.13 to 2.1 MHz
+     - 0.13 to 2.2 MHz at eq 0 with gain 0 and with gain 7 and at the eye code
      - offset loop bench, extracted preamplifier and splitter
 
 The trim is not repeated as the temperature changes. With the code held from one end of 0 to
@@ -276,7 +281,11 @@ that the swing at ``outp - outn`` stays inside the slicer's range: the VGA's cod
 steps (code 1 adds about 11 dB to code 0, and codes 1 to 7 span about 3 dB; see the gain curve),
 and at the eye code the chain reaches its 1-dB point at 89.9 mVpp at the pin on the model, where
 at gain 0, eq 0 it reaches it at 154.4 mVpp (``make model-compression``), so over a short cable
-you lower the gain code or the launch.
+you lower the gain code or the launch. The specification's compression row and the results below
+are read at gain 0, eq 0. At gain 0 the 1-dB input falls as the eq code rises: at eq 7 it is
+86.2 mVpp at ff_cold, under the specification's 100 mVpp, and 101.4 mVpp at ss_cold, at its edge
+(the compression bench with the eq pins at 7 and steps 5 mV of EMF apart near the point, one run
+at each corner on the circuits of commit 74baaf5, extracted preamplifier and splitter).
 
 Results
 -------
@@ -394,15 +403,20 @@ Limits
   video, shifts the output by most of its swing.
 - The VGA's codes are not equal steps: code 1 adds about 11 dB to code 0, and codes 1 to 7 span
   about 3 dB.
-- At the crossing of ff, 1.62 V, 85 C and low poly, the offset loop's gain at gain code 0 is
-  -0.45 dB at every frequency. The loop is stable there but cancels only about half of the
+- At the crossing of ff, 1.62 V, 85 C and low poly, the offset loop's gain at gain code 0, eq 0
+  is -0.45 dB at every frequency. The loop is stable there but cancels only about half of the
   offset, and its phase margin is not defined. At the eye code its gain is 9.7 dB there
-  (*Corners beside CI*, section *Crossed corners*).
-- At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input is 121.5 mVpp, the least of the
-  ten crossings run beside the sign-off (*Corners beside CI*, section *Crossed corners*).
-- There is no input attenuator. The 1-dB input is 138.2 mVpp at ss_cold, so a full 800 mVpp
-  launch over a short cable compresses the chain. There is no adaptive equalizer control; you set
-  the eq code.
+  (*Corners beside CI*, section *Crossed corners*). At gain 0 the loop's gain also falls as the
+  eq code rises, because steering the equalizer's tail into its peaking path lowers the chain's
+  low-frequency gain inside the loop: at eq 7 it is under unity at ss_hot, a locked corner, where
+  the loop is stable but cancels less than half of the offset. The offset loop bench reads eq 0
+  and the eye code only.
+- At the crossing of ff, 1.98 V, 0 C and high poly the 1-dB input at gain 0, eq 0 is 121.5 mVpp,
+  the least of the ten crossings run beside the sign-off (*Corners beside CI*, section *Crossed
+  corners*).
+- There is no input attenuator. The 1-dB input at gain 0, eq 0 is 138.2 mVpp at ss_cold, so a
+  full 800 mVpp launch over a short cable compresses the chain. There is no adaptive equalizer
+  control; you set the eq code.
 - The trim is made once, at reset release, and does not follow the temperature. The 1-dB input
   with the code held from the other end of 0 to 85 C is run at the slow corners alone (the drift
   row).

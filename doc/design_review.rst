@@ -561,3 +561,24 @@ against the current limits, and the symmetry of the splitter's couplings.
      - low
      - Metal1 with a full row of contacts along each strip, about 4 ohm from the ring.
      - DRC and LVS in ``signoff/agrim_layout.toml``.
+
+Review of the documents
+-----------------------
+
+A reading of the documents against the codes that the benches set found one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - Loop gain, high-pass corner and 1-dB input were given for every code but read at eq 0 and
+       the eye code; power-up ended before the coupling capacitor charged.
+     - medium
+     - Figures name their codes; power-up adds the charging.
+     - Datasheet and README.

@@ -71,7 +71,10 @@ output to the VGA's output. At tt, A_chain is 1.22 at the eye code, 2.1 at gain 
 0.7 at gain 0 and eq 0 (first cut, before the VGA was widened). By hand T is about 8 at the eye
 code. As built, with the wider VGA and the extracted preamplifier and splitter, the
 ``offset_loop`` bench reads 14.8 to 20.5 dB at the eye code (eq 6, gain 4) over the four locked
-corners, 20.2 to 25.1 dB at gain 7 and eq 0, and 6.4 to 11.8 dB at gain 0.
+corners, 20.7 to 25.5 dB at gain 7 and eq 0, and 6.4 to 11.8 dB at gain 0 and eq 0. It reads no
+other code. At gain 0 the loop gain falls as the eq code rises, because steering the equalizer's
+tail into its peaking path lowers A_chain: at eq 7 it is under unity at ss_hot, where the loop is
+stable but cancels less than half of the offset.
 
 The residual output offset is the raw offset over 1 + T, plus the error amplifier's own offset
 (about 1.6 mV sigma by a 30-sample run of the kit's mismatch, loads included): 23 mV / 6 = 3.8 mV
@@ -82,8 +85,8 @@ Dynamics
 --------
 
 The dominant pole is the sense low-pass near 100 kHz, so the loop is nearly an integrator and
-crosses unity near T · 100 kHz: 0.13 to 2.1 MHz over the codes and the locked corners, 0.39 to
-1.24 MHz at the eye code.
+crosses unity near T · 100 kHz: 0.13 to 2.2 MHz over the locked corners at eq 0 with gain 0 and
+with gain 7 and at the eye code, 0.39 to 1.24 MHz at the eye code alone.
 That is also the closed-loop high-pass corner of the data path. PRBS7's running disparity spans
 about 14.6 bits, so the baseline wanders by about 2.7 % of the swing at 0.9 MHz, and less at
 these corners. The next pole is at the error amplifier's output (48 kohm on about 120 fF of
@@ -116,5 +119,6 @@ Checks
 * ``offset`` bench also prints the loop gain at DC and the high-pass corner of the data path.
 * A loop bench breaks the loop at the feedback pair's gates (DC closed, AC open) and prints its
   phase margin at every corner: a project row at 45 degrees.
-* ``eye`` bench: PRBS7 starts at t = 0, so data is on the line from power-up, through calibration
-  and into the eye window; it prints the drift of the correction across the window.
+* ``eye`` bench: PRBS7 starts at t = 0, from an operating point with the coupling capacitor
+  charged, so data is on the line through calibration and into the eye window; it prints the
+  drift of the correction across the window.

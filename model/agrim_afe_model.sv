@@ -24,10 +24,11 @@
 //   STAGE SETTING second A2           (optional: x + A2 HP(x^2) ahead of the limiter, A2 per V)
 //
 // The DC that x^2 carries is taken out by a one-pole high-pass of the square, HP, at 10 MHz. The
-// offset loop takes it out of the transistors' output below 0.13 to 2.1 MHz; the model's corner
-// sits higher so that a tone settles in a short run. It passes the square's content above 30 MHz
-// (the fits' lowest frequency) within 0.5 dB, and 200 MHz within 0.01 dB and 3 degrees; its time
-// constant is 16 ns, so let a large tone settle for 130 ns (eight of them) before reading it.
+// offset loop takes it out of the transistors' output below its corner (0.13 to 2.2 MHz at the
+// codes that its bench reads); the model's corner sits higher so that a tone settles in a short
+// run. It passes the square's content above 30 MHz (the fits' lowest frequency) within 0.5 dB,
+// and 200 MHz within 0.01 dB and 3 degrees; its time constant is 16 ns, so let a large tone
+// settle for 130 ns (eight of them) before reading it.
 // Each stage holds its own high-pass state; a stage or pair without a second line has none.
 //
 // SETTING is "all", for a stage that holds at every code, or eqE_gainG for one pair of codes:

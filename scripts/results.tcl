@@ -25,7 +25,7 @@ namespace eval results {
         s11_1ghz "worst \\|S11\\|, 10 MHz to 1 GHz (dB), stretch" 2 extracted
         lf_gain "low-frequency gain, gain 7, eq 0 (dB)" 2 extracted
         boost "boost at 1.5 GHz, eq 7 (dB)" 2 extracted
-        p1db "input 1-dB compression at 750 MHz, gain 0 (mVpp)" 1 extracted
+        p1db "input 1-dB compression at 750 MHz, gain 0, eq 0 (mVpp)" 1 extracted
         ir_error "replica I·R error after trim, 30 samples (%)" 2 schematic
         cal_time "reset release to cal_done (ns)" 1 schematic
         untrimmed_spread "untrimmed I·R at code 16 (%), printed" 1 schematic
@@ -49,10 +49,10 @@ namespace eval results {
         copy_stability "preamplifier copy loop phase margin (deg), own row" 1 extracted
         s11_mismatch "worst \\|S11\\|, 30 samples (dB), own row" 2 extracted
         lf_gain_mismatch "low-frequency gain, 30 samples (dB), own row" 2 extracted
-        p1db_mismatch "1-dB compression, 30 samples (mVpp), own row" 1 extracted
+        p1db_mismatch "1-dB compression, gain 0, eq 0, 30 samples (mVpp), own row" 1 extracted
         preamp_stability_mismatch "preamplifier loop phase margin, 30 samples (deg), own row" 1 extracted
         copy_stability_mismatch "copy loop phase margin, 30 samples (deg), own row" 1 extracted
-        drift_p1db "1-dB compression, trim held from the other temperature end (mVpp), own row" 1 extracted
+        drift_p1db "1-dB compression, gain 0, eq 0, trim held from the other temperature end (mVpp), own row" 1 extracted
         noise_margin "half the eye height over the rms output noise, estimate from .noise, own row" 1 extracted
         splitter_gain "splitter gain at 1.5 GHz, own row (dB)" 2 drawn
         agrim_layout:s11 "worst \\|S11\\| of the preamplifier loaded by the splitter (dB)" 2 drawn

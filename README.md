@@ -24,9 +24,10 @@ gain, common mode and swing no longer follow the spread of the poly resistors.
 The chain is DC-coupled from the preamplifier to the slicer, so a continuous offset loop holds the
 output's offset near zero: a 100 kHz low-pass of `outp - outn` drives an error amplifier whose
 outputs steer a 0.4 mA tail between the splitter's loads, through cascodes. The loop sees the mean
-of the output, so it works with data on the line from power-up, and it puts a high-pass corner of
-0.13 to 2.1 MHz on the data path (the offset_loop bench in the run named under Results; the
-design is in Output offset correction: plan).
+of the output, so data on the line upsets neither the loop nor the calibration. It puts a
+high-pass corner of 0.13 to 2.2 MHz on the data path at eq 0 with gain 0 and with gain 7 and at
+the eye code (the offset_loop bench in the run named under Results; the design is in Output
+offset correction: plan).
 
 The circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
 devices, with the coil as the one lumped model. The preamplifier and the splitter are drawn in
@@ -76,7 +77,7 @@ in `signoff/pending`.
 | worst \|S11\|, 10 MHz to 1 GHz (dB), stretch | <= -15 | -26.67 | -17.03 | -20.48 | -16.44 | extracted preamplifier and splitter, other blocks schematic |
 | low-frequency gain, gain 7, eq 0 (dB) | >= 12 | 19.57 | 17.54 | 21.13 | 22.35 | extracted preamplifier and splitter, other blocks schematic |
 | boost at 1.5 GHz, eq 7 (dB) | >= 6 | 8.56 | 7.17 | 7.77 | 9.92 | extracted preamplifier and splitter, other blocks schematic |
-| input 1-dB compression at 750 MHz, gain 0 (mVpp) | >= 100 | 156.3 | 168.8 | 138.2 | 150.8 | extracted preamplifier and splitter, other blocks schematic |
+| input 1-dB compression at 750 MHz, gain 0, eq 0 (mVpp) | >= 100 | 156.3 | 168.8 | 138.2 | 150.8 | extracted preamplifier and splitter, other blocks schematic |
 | replica I·R error after trim, 30 samples (%) | <= 5 | 1.40 | 1.54 | 1.31 | 1.51 | schematic |
 | reset release to cal_done (ns) | <= 300 | 149.3 | 149.3 | 149.3 | 149.3 | schematic |
 | untrimmed I·R at code 16 (%), printed | none | -2.1 | -3.8 | -6.1 | 0.5 | schematic |
@@ -99,11 +100,11 @@ in `signoff/pending`.
 | preamplifier copy loop phase margin (deg), own row | >= 45 | 65.2 | 67.7 | 66.6 | 64.4 | extracted preamplifier and splitter, other blocks schematic |
 | worst \|S11\|, 30 samples (dB), own row | <= -10 |  |  | -14.38 | -15.53 | extracted preamplifier and splitter, other blocks schematic |
 | low-frequency gain, 30 samples (dB), own row | >= 12 |  |  | 20.28 | 21.94 | extracted preamplifier and splitter, other blocks schematic |
-| 1-dB compression, 30 samples (mVpp), own row | >= 100 |  |  | 136.2 |  | extracted preamplifier and splitter, other blocks schematic |
+| 1-dB compression, gain 0, eq 0, 30 samples (mVpp), own row | >= 100 |  |  | 136.2 |  | extracted preamplifier and splitter, other blocks schematic |
 | preamplifier loop phase margin, 30 samples (deg), own row | >= 45 |  |  | 73.9 | 71.5 | extracted preamplifier and splitter, other blocks schematic |
 | copy loop phase margin, 30 samples (deg), own row | >= 45 |  |  | 65.0 | 63.2 | extracted preamplifier and splitter, other blocks schematic |
 | half the eye height over the rms output noise, estimate from .noise, own row | >= 7 | 48.7 | 43.5 | 50.4 | 51.7 | extracted preamplifier and splitter, other blocks schematic |
-| 1-dB compression, trim held from the other temperature end (mVpp), own row | >= 100 |  | 137.8 | 169.8 |  | extracted preamplifier and splitter, other blocks schematic |
+| 1-dB compression, gain 0, eq 0, trim held from the other temperature end (mVpp), own row | >= 100 |  | 137.8 | 169.8 |  | extracted preamplifier and splitter, other blocks schematic |
 | \|model - transistors\| of the 1-dB input at 752 MHz, gain 0, eq 0 (dB), own row | <= 1 | 0.237 | 0.282 | 0.043 | 0.128 | model, fitted to this corner's transistor runs |
 | worst \|S11\| of the preamplifier loaded by the splitter (dB) | <= -10 | -24.52 | -13.85 | -16.22 | -16.44 | extracted block in its own bench |
 | worst \|S11\| to 1 GHz, the same, stretch (dB) | <= -15 | -26.50 | -17.45 | -21.11 | -16.44 | extracted block in its own bench |
@@ -118,17 +119,21 @@ resistance and with each finger's drawn stress, every limit of the two blocks ho
 preamplifier's out - ref stays within 0.4 mV (Corners beside CI, sections Drawn blocks with wire
 resistance and Drawn blocks with diffusion stress).
 
-From the same run: the eye runs at eq 6 and gain 4 at every corner, recorded in
-`benches/eye.sp`; the held trim codes are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold
-without mismatch. The offset loop puts a high-pass corner of 0.13 to 2.1 MHz on the data path and
-has 6.4 to 25.1 dB of loop gain over the codes and corners; its filtered output moves by at most
-0.11 mV across the eye window. The output noise at the eye code, integrated from 1 MHz to 3 GHz
-by `.noise`, is 1.45 to 2.09 mV rms, so half the eye height is 43 to 52 times it. The model's
-eye at the eye code reads 155.8, 126.8, 187.8 and 223.3 mV at tt, ss_hot, ss_cold and ff_cold,
-0.05 to 0.23 dB above the transistor eye bench's, and the model bench's own transistor run of the
-THD row's tone gives 6.28, 8.12, 8.79 and 4.67 %, against the model's row above. The calibration logic synthesises to 49 cells
-(584 µm²) and is placed with 86 instances, taps and buffers included. The crossed corners are in
-Corners beside CI, section Crossed corners.
+From the same run: the eye runs at eq 6 and gain 4 at every corner, recorded in `benches/eye.sp`;
+the held trim codes are 17, 17, 19 and 15 at tt, ss_hot, ss_cold and ff_cold without mismatch. The
+offset_loop bench reads the offset loop at eq 0 with gain 0 and with gain 7 and at the eye code:
+there it puts a high-pass corner of 0.13 to 2.2 MHz on the data path and has 6.4 to 25.5 dB of loop
+gain over the four corners. At gain 0 the loop's gain falls as the eq code rises, because steering
+the equalizer's tail into its peaking path lowers the chain's low-frequency gain, which is inside
+the loop; at eq 7 it is under unity at ss_hot, where the loop is stable but cancels less than half
+of the offset. The bench does not read those codes. The loop's filtered output moves by at most 0.11
+mV across the eye window. The output noise at the eye code, integrated from 1 MHz to 3 GHz by
+`.noise`, is 1.45 to 2.09 mV rms, so half the eye height is 43 to 52 times it. The model's eye at
+the eye code reads 155.8, 126.8, 187.8 and 223.3 mV at tt, ss_hot, ss_cold and ff_cold, 0.05 to 0.23
+dB above the transistor eye bench's, and the model bench's own transistor run of the THD row's tone
+gives 6.28, 8.12, 8.79 and 4.67 %, against the model's row above. The calibration logic synthesises
+to 49 cells (584 µm²) and is placed with 86 instances, taps and buffers included. The crossed
+corners are in Corners beside CI, section Crossed corners.
 
 ### Eye at the worst output offsets
 
