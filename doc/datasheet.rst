@@ -28,13 +28,13 @@ Block diagram
                        +-- cal_done                        bias_ref -- vbu: preamplifier (untrimmed)
 
 The chain is DC-coupled from the preamplifier to the slicer. The offset loop low-passes
-``outp - outn`` at about 100 kHz and steers a 0.4 mA tail between the splitter's loads, which puts
-a high-pass corner of 0.13 to 2.2 MHz on the data path at eq 0 with gain 0 and with gain 7 and at
-the eye code (eq 6, gain 4), the codes that its bench reads. The preamplifier runs from the
-untrimmed bias ``vbu``, so its input level does not move with the trim code. The calibration search is
-synthesisable SystemVerilog (``cal_sar``); in every simulation of the chain it runs as RTL in
-Icarus through ngspice's d_cosim, and the stock OpenROAD flow places and routes it alone on
-sky130_fd_sc_hd with positive setup and hold slack at its slow and fast corners.
+``outp - outn`` at about 100 kHz and steers a 0.4 mA tail between the splitter's loads, which puts a
+high-pass corner of 0.13 to 2.2 MHz on the data path at eq 0 with gain 0 and with gain 7 and at the
+eye code (eq 6, gain 4), the codes that its bench reads. The preamplifier runs from the untrimmed
+bias ``vbu``, so its input level does not move with the trim code. The calibration search is
+synthesisable SystemVerilog (``cal_sar``); in every simulation of the chain it runs as RTL in Icarus
+through ngspice's d_cosim, and the stock OpenROAD flow places and routes it alone on sky130_fd_sc_hd
+with positive setup and hold slack at its slow and fast corners.
 
 Ports
 -----
@@ -290,8 +290,8 @@ at each corner on the circuits of commit 74baaf5, extracted preamplifier and spl
 Results
 -------
 
-Every figure in the table comes from the clean-clone sign-off run of commit 250b861 on
-2026-12-20 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
+Every figure in the table comes from the clean-clone sign-off run of commit 7c3b267 on
+2026-12-21 (``signoff run`` of the front end's and the drawn blocks' configurations, both SIGNOFF
 PASS, every planted fault caught). ``make results`` writes it from that run's values, and the
 project overview (*agrim-frontend*, section *Results*) holds the same table. Each cell is the worst
 figure at that corner: the least for a lower limit, the greatest for an upper one, and the range
@@ -321,7 +321,7 @@ Curves
 
 ``make plots`` (``scripts/plots.tcl`` through gnuplot) draws these curves from the runs of a whole
 sign-off. The ones shown come from the same clean-clone run as the results table (commit
-250b861), with the preamplifier and the splitter extracted and every other block as its
+7c3b267), with the preamplifier and the splitter extracted and every other block as its
 schematic, at every corner unless the caption says otherwise.
 
 .. figure:: eye.png
