@@ -221,8 +221,8 @@ Worst figure of each row over the ten crossings, with the crossing that gave it:
 
 Every row holds at every crossing but one. At ff_hot_low_rc with gain code 0 and eq 0 the offset
 loop's gain is -0.45 dB at every frequency, so the loop has no unity-gain crossing, its phase
-margin is not defined, and the bench's measure fails. The loop is stable there but cancels only about half
-of the offset at that code; at the eye code its gain is 9.7 dB there. It stands in
+margin is not defined, and the bench's measure fails. The loop is stable there but cancels only
+about half of the offset at that code; at the eye code its gain is 9.7 dB there. It stands in
 ``signoff/pending`` as ``crossed_offset_loop``. The loop gain at gain code 0 and eq 0, the least
 of the codes that the bench reads, is also low at sf_hot (1.9 dB), ff_hot_high_rc (2.5 dB) and
 ss_hot_low_rc (3.1 dB). It is not the least over the codes: at gain 0 the loop gain falls as the
